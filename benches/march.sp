@@ -1,0 +1,78 @@
+sram16x16 march: unique words, checkerboard and inverse
+* ============================================================================
+* march.sp : whole-macro march with the co-simulated sequencer
+* ============================================================================
+* Figures come from benches/measure.py, which reads march.raw.
+
+* ----------------------------------------------------------------------------
+* Clock by range
+* ----------------------------------------------------------------------------
+.param t0    = 5n
+.param tcyc  = {low_range ? 20n : 10n}
+.param thigh = {low_range ? 15n : 5n}
+
+.include ../cells/hier/macro.sp
+.include march_stimulus.inc
+
+* ----------------------------------------------------------------------------
+* Supply and loads
+* ----------------------------------------------------------------------------
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+
+Xsram clk rst_n cen wen range a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdd 0 sram16x16
+
+Cq0  q0  0 10f
+Cq1  q1  0 10f
+Cq2  q2  0 10f
+Cq3  q3  0 10f
+Cq4  q4  0 10f
+Cq5  q5  0 10f
+Cq6  q6  0 10f
+Cq7  q7  0 10f
+Cq8  q8  0 10f
+Cq9  q9  0 10f
+Cq10 q10 0 10f
+Cq11 q11 0 10f
+Cq12 q12 0 10f
+Cq13 q13 0 10f
+Cq14 q14 0 10f
+Cq15 q15 0 10f
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* Every input edge is a source breakpoint, so a maximum step of two and a
+* half edge times still resolves the edges and saves a third of the points.
+.options klu
+.tran 100p {tend} 0 250p
+
+.control
+set num_threads=1
+save clk vdd vsup vsup#branch xsram.vdda q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xsram.wl0 xsram.wl1 xsram.wl2 xsram.wl3 xsram.wl4 xsram.wl5 xsram.wl6 xsram.wl7 xsram.wl8 xsram.wl9 xsram.wl10 xsram.wl11 xsram.wl12 xsram.wl13 xsram.wl14 xsram.wl15
+run
+let vdda = v(xsram.vdda)
+let ivdd = -i(vsup)
+let wl0 = v(xsram.wl0)
+let wl1 = v(xsram.wl1)
+let wl2 = v(xsram.wl2)
+let wl3 = v(xsram.wl3)
+let wl4 = v(xsram.wl4)
+let wl5 = v(xsram.wl5)
+let wl6 = v(xsram.wl6)
+let wl7 = v(xsram.wl7)
+let wl8 = v(xsram.wl8)
+let wl9 = v(xsram.wl9)
+let wl10 = v(xsram.wl10)
+let wl11 = v(xsram.wl11)
+let wl12 = v(xsram.wl12)
+let wl13 = v(xsram.wl13)
+let wl14 = v(xsram.wl14)
+let wl15 = v(xsram.wl15)
+write march.raw clk vsup vdd vdda ivdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+.endc
+
+.end

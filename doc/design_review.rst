@@ -1,0 +1,144 @@
+============================
+sram16x16 design review
+============================
+
+1. Findings
+===========
+
+The architecture was read against the specification by reviewers who had no part in it,
+and each finding below was worked through a concrete case before the architecture was
+fixed. Cases 14 to 18 came from a second reading of it. The table gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At the end of a write the latches reopened and precharge started one clock buffer
+       after the falling edge, while the wordline fell 0.4 to 0.9 ns later, so the selected
+       row took the next word at ff, 1.98 V.
+     - high
+     - A dummy wordline returns WL_OFF. Latches reopen on CLK low and WL_OFF, precharge
+       waits for WL_OFF, write drivers are gated by WLEN.
+     - march_normal, march_low (inputs change 0.3 ns after the edge)
+   * - 2
+     - The output latch closed on the SE edge that reconnects the sense amplifier to a
+       bitline already back at VDD, so a 0 could be captured as 1 at ff.
+     - high
+     - Set-reset output latch driven by both sense-amplifier nodes.
+     - march_normal at ff, 1.98 V
+   * - 3
+     - MIM sized at its typical value with the rail load undercounted: the rail came within
+       12 to 18 mV of 1.98 V at ff, and the least lift at ss fell to 0.12 V.
+     - high
+     - Rail counted bottom-up with its wire and n-well as explicit parts, MIM sized from both
+       extremes.
+     - boost_rail, lift_min
+   * - 4
+     - LOW had no reset and loaded only on idle edges, so it stayed unknown after reset and a
+       RANGE change inside a run of accesses boosted a 1.98 V supply to about 2.43 V.
+     - high
+     - LOW samples RANGE at every rising edge and follows it during reset.
+     - sequencer_reset and sequencer_bench (not built yet, listed)
+   * - 5
+     - No locked row failed when the boost did not lift the rail.
+     - high
+     - Project rows on the least lift during reads and the highest lift during writes, and a
+       split deck that is the whole macro with its boost.
+     - lift_min, write_lift_max, split_mismatch
+   * - 6
+     - A linear I t / C split model cannot agree with the transistors within 15%, since the
+       bitline nears the rail before SE. RWL carried less load than a data wordline.
+     - high
+     - The model integrates C dV/dt = I(V). RWL carries 28 load gates besides its four
+       replica cells.
+     - model_split_agreement (model not built yet, listed)
+   * - 7
+     - The clamp never acts on a legal lift, RANGE = 1 at 1.98 V gives about 2.43 V, and a
+       plate that never falls kept the rail high into the next write.
+     - medium
+     - RANGE = 1 above 1.60 V is outside the operating conditions. The header turns on after
+       a fixed delay, and low-range writes wait for HEADER_ON.
+     - write_lift_max; the misuse case is not built yet (listed)
+   * - 8
+     - Read pass 2 started at the row where pass 1 ended, so the first read had no Q edge and
+       a read that never fired would pass.
+     - medium
+     - Pass 2 reads from row 15 down. Access is measured on every read whose expected word
+       changes, and a missing expected edge is an error.
+     - march rows, tests/test_measure.py
+   * - 9
+     - BOOST_GO gated WLEN in writes too, and RWL had no READ gating.
+     - medium
+     - BOOST_GO gates WLEN only for boosted reads. RWL is gated by READ.
+     - march_low
+   * - 10
+     - One slow-corner sequencer delay at every corner hid hold races at ff.
+     - medium
+     - READ and WRITE bridges take the fast figure, LOW and BOOST the slow one.
+     - march_normal at ff
+   * - 11
+     - The CI time was budgeted at half of a realistic march run time.
+     - medium
+     - March run time measured on the first run, low-range clock 15 ns high and 5 ns low,
+       maximum step from the edges.
+     - CPU time stated in the design notes
+   * - 12
+     - The SE load left out the 16 output latches, and the control energy was low by half.
+     - low
+     - se_driver sized for 130 fF on SE, with SEB driven separately.
+     - access_normal, access_low, read_energy
+   * - 13
+     - A pass gate of 0.42 um has 65 mV threshold sigma in this kit and would dominate the
+       read margin spread.
+     - high
+     - Cell PD 1.26/0.15, PG 0.64/0.15, PU 0.42/0.15, sense pair 2.0/0.5.
+     - split_mismatch; fail_probability (model not built yet)
+   * - 14
+     - With both inputs of the upper predecoder on A3, addresses 4 to 7 alias rows 0 to 3 and
+       8 to 11 alias 12 to 15, and the checkerboard still reads back without error.
+     - high
+     - The march first writes sixteen different words and reads them back, so any two
+       addresses on one row give errors.
+     - function_typical, march_normal, march_low; the planted decoder fault is not built yet
+   * - 15
+     - BOOST cleared only at the falling clock edge, so a long clock-high time kept the rail
+       lifted at rest for most of the cycle, and a stopped clock left it floating.
+     - high
+     - BOOST_ACT is made in the control block and ends once the read is done and every
+       wordline is down. It stays off until the next rising edge.
+     - rest_lift (hold bench, 500 ns clock high)
+   * - 16
+     - In the low range the clock-to-wordline path ran through the sequencer model, so 2 ns
+       of the access was an ideal delay.
+     - high
+     - The sequencer gives BOOST as an enable level set up before the edge. The control block
+       latches it and starts the boost from the buffered clock.
+     - access_low
+   * - 17
+     - In a long write SE stays low, so a bitline held at VSS pulls one sense-amplifier node
+       down through its isolation device and the output latch takes the write data.
+     - high
+     - Both output-latch inputs are gated by SEB, so the latch only listens while SE is high.
+     - q_hold (hold bench, 500 ns write at 1.98 V and at 1.40 V)
+   * - 18
+     - RANGE changed just after an idle edge lets the next read latch the old LOW, so a read
+       either waits for a boost that never comes or boosts in the normal range.
+     - medium
+     - A new RANGE must be set up before a rising edge at which CEN is high, and accesses may
+       start at the following edge.
+     - rule in the datasheet; the whole-macro test of both directions is not built yet (listed)
+
+2. Found sound
+==============
+
+The reviewers found the access budgets of both ranges, the bitline capacitance, the 50 mV
+split floor, the header well and gate on VDDA, droop of the floating rail at sf, 125 C,
+recovery before a write after a boosted read, bitline leakage at hot, and the run count of
+the march sound.

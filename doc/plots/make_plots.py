@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_plots.py : datasheet curves from bench waveforms
+# ============================================================================
+"""Draws the datasheet's curves from the raw files of sign-off runs.
+
+usage: make_plots.py NORMAL_MARCH_RAW LOW_MARCH_RAW SPLIT_RAW
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import rawfile  # noqa: E402
+
+OUT = Path(__file__).parent
+
+
+def rising_edges(time, clock, level):
+    above = clock > level
+    return time[1:][above[1:] & ~above[:-1]]
+
+
+def read_cycle(path, title, name, cycle_index):
+    waves = rawfile.read(path, ["time", "clk", "vsup", "vdda", "wl0", "wl1", "q0", "q1"])
+    time = waves["time"]
+    level = waves["vsup"].mean() / 2
+    edges = rising_edges(time, waves["clk"], level)
+    start, stop = edges[cycle_index] - 1e-9, edges[cycle_index + 1]
+    keep = (time >= start) & (time <= stop)
+    t_ns = (time[keep] - edges[cycle_index]) * 1e9
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axis.plot(t_ns, waves["clk"][keep], label="CLK")
+    axis.plot(t_ns, np.maximum(waves["wl0"], waves["wl1"])[keep], label="WL")
+    axis.plot(t_ns, waves["vdda"][keep], label="VDDA")
+    axis.plot(t_ns, waves["q0"][keep], label="Q0")
+    axis.set_xlabel("time from the rising clock edge (ns)")
+    axis.set_ylabel("V")
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+    plt.close(figure)
+
+
+def split_curve(path, name):
+    waves = rawfile.read(path, ["time", "clk", "vsup", "se", "bl0", "blb0", "bl1", "blb1"])
+    time = waves["time"]
+    level = waves["vsup"].mean() / 2
+    se_rise = rising_edges(time, waves["se"], level)[0]
+    keep = (time > se_rise - 3e-9) & (time < se_rise + 1e-9)
+    t_ns = (time[keep] - se_rise) * 1e9
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for signal in ("bl0", "blb0", "bl1", "blb1", "se"):
+        axis.plot(t_ns, waves[signal][keep], label=signal.upper())
+    axis.axvline(0, color="grey", linewidth=0.8)
+    axis.set_xlabel("time from SE at 50% (ns)")
+    axis.set_ylabel("V")
+    axis.set_title("Bitlines at sense enable, ss, 1.40 V, -40 C, low range")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    # cycle 19 is the first read of address 0 in the march
+    read_cycle(argv[1], "Read of word 0, tt, 1.80 V, normal range", "read_normal.png", 19)
+    read_cycle(argv[2], "Boosted read of word 0, tt, 1.40 V, low range", "read_low.png", 19)
+    split_curve(argv[3], "split_ss.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

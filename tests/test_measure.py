@@ -1,0 +1,462 @@
+# ============================================================================
+# test_measure.py : tests of the bench figures on known waveforms
+# ============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import measure  # noqa: E402
+import pattern  # noqa: E402
+import rawfile  # noqa: E402
+from test_rawfile import write_raw  # noqa: E402
+
+TIMING = {"t0": 2e-9, "tcyc": 10e-9, "thigh": 5e-9, "tlong": 40e-9, "tlow": 5e-9}
+VSUP = 1.8
+VDD = 1.79
+NS = 1e-9
+
+MARCH = pattern.SCHEDULES["march"]
+SPLIT = pattern.SCHEDULES["split"]
+HOLD = pattern.SCHEDULES["hold"]
+READS = [index for index, cycle in enumerate(MARCH) if cycle.kind == "read"]
+WRITES = [index for index, cycle in enumerate(MARCH) if cycle.kind == "write"]
+
+
+# ----------------------------------------------------------------------------
+# Piecewise-linear waveforms
+# ----------------------------------------------------------------------------
+
+class Signal:
+    def __init__(self, start=0.0):
+        self.times = [0.0]
+        self.values = [float(start)]
+
+    @property
+    def level(self):
+        return self.values[-1]
+
+    def ramp(self, centre, value, width=0.1 * NS):
+        assert centre - width / 2 > self.times[-1]
+        self.times += [centre - width / 2, centre + width / 2]
+        self.values += [self.level, float(value)]
+
+    def pulse(self, start, stop, value):
+        base = self.level
+        self.ramp(start, value)
+        self.ramp(stop, base)
+
+
+def sampled(signals, end):
+    """Every signal on one uneven grid that holds all their corners."""
+    grid = [np.linspace(0.0, end, 337)]
+    grid += [np.array(signal.times) for signal in signals.values()]
+    time = np.unique(np.concatenate(grid))
+    time = time[time <= end]
+    vectors = {"time": time}
+    for name, signal in signals.items():
+        vectors[name] = np.interp(time, signal.times, signal.values)
+    return vectors
+
+
+def clock(cycles, drop_last=False):
+    edges, end = pattern.edge_times(cycles, TIMING)
+    falls = pattern.fall_times(cycles, TIMING)
+    signal = Signal()
+    count = len(cycles) - 1 if drop_last else len(cycles)
+    for edge, fall in list(zip(edges, falls))[:count]:
+        signal.ramp(edge, VSUP)
+        signal.ramp(fall, 0.0)
+    return signal, edges, end
+
+
+def constant(value):
+    return Signal(value)
+
+
+# ----------------------------------------------------------------------------
+# March waveforms
+# ----------------------------------------------------------------------------
+
+def march_vectors(delay=lambda read, bit: 2 * NS, read_lift=lambda read: 0.2,
+                  write_lift=lambda write: 0.005, read_charge=lambda read: 2e-12,
+                  stuck=None, initial=0, outside_lift=0.0, drop_last_edge=False,
+                  wordlines=True):
+    clk, edges, end = clock(MARCH, drop_last_edge)
+    q = [Signal(VSUP * (initial >> bit & 1)) for bit in range(16)]
+    wl = [Signal() for _ in range(16)]
+    vdda = Signal(VDD)
+    ivdd = Signal()
+
+    # A high rail before the first edge, which rail_max_v must ignore
+    vdda.pulse(0.5 * NS, 1.0 * NS, VDD + 0.6)
+
+    read = write = 0
+    for index, cycle in enumerate(MARCH):
+        edge = edges[index]
+        if cycle.kind in ("read", "write") and wordlines:
+            wl[cycle.address].pulse(edge + 0.5 * NS, edge + 3 * NS, VSUP)
+        if cycle.kind == "read":
+            vdda.pulse(edge + 0.3 * NS, edge + 3.5 * NS, VDD + read_lift(read))
+            ivdd.pulse(edge + 1 * NS, edge + 3 * NS, read_charge(read) / (2 * NS))
+            for bit in range(16):
+                target = VSUP * (cycle.expect >> bit & 1)
+                if bit != stuck and q[bit].level != target:
+                    q[bit].ramp(edge + delay(read, bit), target)
+            read += 1
+        elif cycle.kind == "write":
+            vdda.pulse(edge + 0.3 * NS, edge + 3.5 * NS, VDD + write_lift(write))
+            if outside_lift:
+                vdda.pulse(edge + 6 * NS, edge + 7 * NS, VDD + outside_lift)
+            ivdd.pulse(edge + 1 * NS, edge + 3 * NS, 10e-3)
+            write += 1
+
+    signals = {"clk": clk, "vsup": constant(VSUP), "vdd": constant(VDD), "vdda": vdda, "ivdd": ivdd}
+    signals.update({f"q{bit}": q[bit] for bit in range(16)})
+    signals.update({f"wl{row}": wl[row] for row in range(16)})
+    return sampled(signals, end)
+
+
+def worst_at(order, count):
+    return 0 if order == "first" else count - 1
+
+
+def test_march_clean():
+    figures = measure.march(march_vectors())
+    assert figures["errors"] == 0
+    assert figures["access_ns"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["rail_max_v"] == pytest.approx(VDD + 0.2, abs=1e-9)
+    assert figures["lift_min_v"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["write_lift_max_v"] == pytest.approx(0.005, abs=1e-9)
+    assert figures["read_energy_pj"] == pytest.approx(VSUP * 2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_march_access_worst_read(order):
+    # The first read has no previous word, so the first timed read is the second one.
+    worst = 1 if order == "first" else len(READS) - 1
+    vectors = march_vectors(delay=lambda read, bit: 3.5 * NS if read == worst else 2 * NS)
+    assert measure.march(vectors)["access_ns"] == pytest.approx(3.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit_order", ["first", "last"])
+def test_march_access_worst_bit(bit_order):
+    worst = worst_at(bit_order, 16)
+    vectors = march_vectors(delay=lambda read, bit: 4.25 * NS if (read, bit) == (20, worst) else 1.5 * NS)
+    figures = measure.march(vectors)
+    assert figures["errors"] == 0
+    assert figures["access_ns"] == pytest.approx(4.25, abs=1e-9)
+
+
+def test_march_first_read_checks_level_only():
+    vectors = march_vectors(initial=pattern.unique_word(0))
+    assert measure.march(vectors)["errors"] == 0
+
+
+def test_march_stuck_bit():
+    stuck = 3
+    expected = 0
+    previous = None
+    for index in READS:
+        bit = MARCH[index].expect >> stuck & 1
+        changed = previous is not None and previous != bit
+        expected += bit == 1 or changed
+        previous = bit
+    figures = measure.march(march_vectors(stuck=stuck))
+    assert figures["errors"] == expected > 0
+
+
+def test_march_late_bits_are_errors_and_not_timed():
+    last = len(READS) - 1
+    slow = {(last, 4), (last, 9)}
+    vectors = march_vectors(delay=lambda read, bit: 12 * NS if (read, bit) in slow
+                            else (3 * NS if read == last else 2 * NS))
+    figures = measure.march(vectors)
+    assert figures["errors"] == 2
+    assert figures["access_ns"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_march_early_change_is_an_error():
+    # A bit that is already right at the edge, though its word changed, never made its edge.
+    vectors = march_vectors(delay=lambda read, bit: -2 * NS if (read, bit) == (16, 0)
+                            else (5 * NS if read == 16 else 2 * NS))
+    figures = measure.march(vectors)
+    assert figures["errors"] == 1
+    assert figures["access_ns"] == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_march_rail_and_lift_worst_read(order):
+    worst = worst_at(order, len(READS))
+    vectors = march_vectors(read_lift=lambda read: 0.15 if read == worst else 0.2)
+    figures = measure.march(vectors)
+    assert figures["lift_min_v"] == pytest.approx(0.15, abs=1e-9)
+
+    vectors = march_vectors(read_lift=lambda read: 0.27 if read == worst else 0.2)
+    assert measure.march(vectors)["rail_max_v"] == pytest.approx(VDD + 0.27, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_march_write_lift_worst_write(order):
+    worst = worst_at(order, len(WRITES))
+    vectors = march_vectors(write_lift=lambda write: 0.012 if write == worst else -0.003)
+    assert measure.march(vectors)["write_lift_max_v"] == pytest.approx(0.012, abs=1e-9)
+
+
+def test_march_write_lift_counts_only_while_wordline_is_high():
+    vectors = march_vectors(outside_lift=0.1)
+    figures = measure.march(vectors)
+    assert figures["write_lift_max_v"] == pytest.approx(0.005, abs=1e-9)
+    assert figures["rail_max_v"] == pytest.approx(VDD + 0.2, abs=1e-9)
+
+
+def test_march_read_energy_is_a_mean():
+    charges = [1e-12 + 0.05e-12 * read for read in range(len(READS))]
+    vectors = march_vectors(read_charge=lambda read: charges[read])
+    figures = measure.march(vectors)
+    assert figures["read_energy_pj"] == pytest.approx(VSUP * np.mean(charges) * 1e12, rel=1e-9)
+
+
+def test_march_supply_from_vdd_without_vsup():
+    vectors = march_vectors()
+    del vectors["vsup"]
+    figures = measure.march(vectors)
+    assert figures["read_energy_pj"] == pytest.approx(VDD * 2.0, rel=1e-9)
+
+
+def test_march_missing_edge_fails():
+    with pytest.raises(measure.MeasureError, match="edges"):
+        measure.march(march_vectors(drop_last_edge=True))
+
+
+def test_march_without_access_fails():
+    vectors = march_vectors()
+    for bit in range(16):
+        vectors[f"q{bit}"] = np.zeros_like(vectors["time"])
+    with pytest.raises(measure.MeasureError, match="access"):
+        measure.march(vectors)
+
+
+def test_march_without_wordline_fails():
+    with pytest.raises(measure.MeasureError, match="wordline"):
+        measure.march(march_vectors(wordlines=False))
+
+
+@pytest.mark.parametrize("name", ["q7", "wl15", "vdda", "ivdd", "clk", "time"])
+def test_march_missing_vector_fails(name):
+    vectors = march_vectors()
+    del vectors[name]
+    with pytest.raises(rawfile.RawFileError, match=name):
+        measure.march(vectors)
+
+
+# ----------------------------------------------------------------------------
+# Split waveforms
+# ----------------------------------------------------------------------------
+
+def split_vectors(splits, fire=3 * NS, se_rises=True):
+    clk, edges, end = clock(SPLIT)
+    se = Signal()
+    bl = [Signal(VSUP) for _ in range(16)]
+    blb = [Signal(VSUP) for _ in range(16)]
+    for index, cycle in enumerate(SPLIT):
+        if cycle.kind != "read":
+            continue
+        edge = edges[index]
+        if se_rises:
+            se.pulse(edge + fire, edge + fire + 1.5 * NS, VSUP)
+
+        # The low side falls linearly from 1 ns, so the split at fire is known.
+        for column, value in enumerate(splits):
+            low = bl[column] if value < 0 else blb[column]
+            slope = abs(value) / (fire - 1 * NS)
+            low.times += [edge + 1 * NS, edge + 6 * NS]
+            low.values += [VSUP, VSUP - slope * 5 * NS]
+    signals = {"clk": clk, "vsup": constant(VSUP), "se": se}
+    signals.update({f"bl{column}": bl[column] for column in range(16)})
+    signals.update({f"blb{column}": blb[column] for column in range(16)})
+    return sampled(signals, end)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_split_worst_column(order):
+    splits = [0.12 if column % 2 else -0.11 for column in range(16)]
+    splits[worst_at(order, 16)] = 0.055
+    assert measure.split(split_vectors(splits))["split_mv"] == pytest.approx(55.0, abs=1e-6)
+
+
+def test_split_of_either_sign():
+    splits = [0.2] * 16
+    splits[6] = -0.07
+    assert measure.split(split_vectors(splits))["split_mv"] == pytest.approx(70.0, abs=1e-6)
+
+
+def test_split_at_rising_se():
+    # The split keeps growing after se rises, so a falling-edge sample reads 2.5 times more.
+    splits = [0.08] * 16
+    vectors = split_vectors(splits, fire=2 * NS)
+    assert measure.split(vectors)["split_mv"] == pytest.approx(80.0, abs=1e-6)
+
+
+def test_split_without_se_fails():
+    with pytest.raises(measure.MeasureError, match="se"):
+        measure.split(split_vectors([0.1] * 16, se_rises=False))
+
+
+def test_split_missing_vector_fails():
+    vectors = split_vectors([0.1] * 16)
+    del vectors["blb12"]
+    with pytest.raises(rawfile.RawFileError, match="blb12"):
+        measure.split(vectors)
+
+
+# ----------------------------------------------------------------------------
+# Hold waveforms
+# ----------------------------------------------------------------------------
+
+def hold_vectors(glitches=(), rest=(), wordline_fall=5 * NS, q_wrong=0):
+    clk, edges, end = clock(HOLD)
+    q = [Signal() for _ in range(16)]
+    wl = [Signal() for _ in range(16)]
+    vdda = Signal(VDD)
+    read_edge, write_edge = edges[5], edges[7]
+
+    # Long read of word 2
+    wl[2].pulse(read_edge + 0.5 * NS, read_edge + wordline_fall, VSUP)
+    word = HOLD[5].expect ^ q_wrong
+    for bit in range(16):
+        if word >> bit & 1:
+            q[bit].ramp(read_edge + 2 * NS, VSUP)
+    vdda.pulse(read_edge + 0.3 * NS, read_edge + wordline_fall + 3 * NS, VDD + 0.2)
+    for time, value in rest:
+        vdda.pulse(read_edge + time, read_edge + time + 0.5 * NS, VDD + value)
+
+    # Long write of word 12, with disturbances of Q
+    wl[12].pulse(write_edge + 0.5 * NS, write_edge + 39 * NS, VSUP)
+    for bit, start, stop, value in glitches:
+        if stop is None:
+            q[bit].ramp(write_edge + start, value)
+        else:
+            q[bit].pulse(write_edge + start, write_edge + stop, value)
+
+    signals = {"clk": clk, "vsup": constant(VSUP), "vdd": constant(VDD), "vdda": vdda}
+    signals.update({f"q{bit}": q[bit] for bit in range(16)})
+    signals.update({f"wl{row}": wl[row] for row in range(16)})
+    return sampled(signals, end)
+
+
+def test_hold_clean():
+    figures = measure.hold(hold_vectors())
+    assert figures == {"errors": 0, "q_hold_errors": 0, "rest_lift_v": pytest.approx(0.0, abs=1e-12)}
+
+
+def test_hold_q_disturbances():
+    glitches = [
+        (1, 5 * NS, 6 * NS, VSUP),      # bit 1 is 0, pulses high and returns
+        (4, 10 * NS, None, 0.0),        # bit 4 is 1, falls and stays
+        (4, 20 * NS, 21 * NS, VSUP),    # second crossing pair of bit 4
+        (0, 8 * NS, 9 * NS, 1.0),       # bit 0 dips without crossing
+        (15, 30 * NS, 31 * NS, 0.7),    # bit 15 is 0, bumps without crossing
+    ]
+    figures = measure.hold(hold_vectors(glitches=glitches))
+    assert figures["q_hold_errors"] == 2
+    assert figures["errors"] == 0
+
+
+def test_hold_read_errors():
+    figures = measure.hold(hold_vectors(q_wrong=0x0101))
+    assert figures["errors"] == 2
+    assert figures["q_hold_errors"] == 2
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_hold_rest_lift_window(order):
+    # Wordline falls at 5 ns and the clock at 40 ns, so the window is 15 ns to 40 ns.
+    inside = [(16 * NS, 0.02), (38 * NS, 0.01)]
+    if order == "last":
+        inside = [(16 * NS, 0.01), (38 * NS, 0.02)]
+    outside = [(13 * NS, 0.15), (41 * NS, 0.3)]
+    figures = measure.hold(hold_vectors(rest=outside[:1] + inside + outside[1:]))
+    assert figures["rest_lift_v"] == pytest.approx(0.02, abs=1e-9)
+
+
+def test_hold_rest_lift_follows_wordline():
+    figures = measure.hold(hold_vectors(wordline_fall=12 * NS, rest=[(20 * NS, 0.05), (25 * NS, 0.03)]))
+    assert figures["rest_lift_v"] == pytest.approx(0.03, abs=1e-9)
+
+
+def test_hold_short_rest_fails():
+    with pytest.raises(measure.MeasureError, match="10 ns"):
+        measure.hold(hold_vectors(wordline_fall=35 * NS))
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+SCRIPT = ROOT / "benches" / "measure.py"
+
+
+def run(*arguments, environment=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_command_prints_figures(tmp_path):
+    path = write_raw(tmp_path / "march.raw", march_vectors())
+    result = run("march", path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["errors", "access_ns", "rail_max_v", "lift_min_v",
+                             "write_lift_max_v", "read_energy_pj"]
+    assert figures["errors"] == "0"
+    assert float(figures["access_ns"]) == pytest.approx(2.0, rel=1e-5)
+    assert float(figures["read_energy_pj"]) == pytest.approx(3.6, rel=1e-5)
+
+
+def test_command_reads_signoff_dir(tmp_path):
+    write_raw(tmp_path / "split.raw", split_vectors([0.1] * 16))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run("split", environment=environment)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "split_mv = 100\n"
+
+
+def test_command_missing_file_fails(tmp_path):
+    result = run("hold", tmp_path / "hold.raw")
+    assert result.returncode != 0
+    assert "hold.raw" in result.stderr and result.stdout == ""
+
+
+def test_command_truncated_file_fails(tmp_path):
+    path = write_raw(tmp_path / "hold.raw", hold_vectors())
+    path.write_bytes(path.read_bytes()[:-64])
+    result = run("hold", path)
+    assert result.returncode != 0
+    assert "truncated" in result.stderr
+
+
+def test_command_missing_vector_fails(tmp_path):
+    vectors = hold_vectors()
+    del vectors["q9"]
+    result = run("hold", write_raw(tmp_path / "hold.raw", vectors))
+    assert result.returncode != 0
+    assert "q9" in result.stderr
+
+
+def test_command_figure_that_cannot_be_computed_fails(tmp_path):
+    path = write_raw(tmp_path / "split.raw", split_vectors([0.1] * 16, se_rises=False))
+    result = run("split", path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_command_unknown_bench_fails(tmp_path):
+    assert run("sweep", tmp_path / "x.raw").returncode != 0

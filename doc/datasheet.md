@@ -1,0 +1,127 @@
+# sram16x16 datasheet
+
+## 1. Description
+
+sram16x16 is a 256-bit single-port synchronous SRAM (16 words of 16 bits) on SKY130 for
+automotive body control. It reads and writes from 1.40 V to 1.98 V and from -40 C to 125 C.
+A replica bitline times every read. In the low supply range a cap_mim_m3_1 capacitor lifts
+the array rail VDDA above VDD while a read is in progress, which raises the read margin of
+the 6T cell (core boosting, after *Parametric Reliability of 6T-SRAM Core Cell Arrays*,
+section 7.2.3). Writes and standby run at VDD, so write margin and pull-up stress are kept.
+
+The array has no column multiplexer. A word is one row of 16 cells, so every access is a
+full-row access and no cell is half-selected.
+
+Every figure below is from a schematic simulation (transistors with junction areas and
+estimated wire loads) unless it says otherwise. No block is drawn yet.
+
+## 2. Pins
+
+The macro pins are listed below. Inputs are set up before the rising clock edge and held
+0.3 ns after it.
+
+| Pin     | Direction | Function |
+|---------|-----------|----------|
+| CLK     | input     | clock; the rising edge starts an access |
+| RST_N   | input     | sequencer reset, active low; no access while low |
+| CEN     | input     | chip enable, active low |
+| WEN     | input     | write enable, active low (write when CEN is low) |
+| RANGE   | input     | supply range: 1 for 1.40 V to 1.60 V, 0 for 1.62 V to 1.98 V |
+| A[3:0]  | input     | word address |
+| D[15:0] | input     | write data |
+| Q[15:0] | output    | read data, held until the next read |
+| VDD     | supply    | 1.40 V to 1.98 V |
+| VSS     | ground    | |
+
+A new RANGE must be set up before a rising edge at which CEN is high, and an access may
+start at the next edge. The sequencer samples RANGE into LOW at every rising edge, so an
+access at the edge that samples a changed RANGE would run in the old range. RANGE = 1 above
+1.60 V and RANGE = 0 below 1.62 V are outside the operating conditions.
+
+## 3. Operation
+
+### 3.1 Read, normal range
+
+The sequencer decodes CEN and WEN into the levels READ and WRITE before the edge. While CLK
+is low and WL_OFF is high, the address, data and mode latches are transparent. The rising
+edge closes them, turns the precharge off and raises WLEN. The addressed wordline and the
+replica wordline RWL rise together. Four replica cells discharge RBL, which fires the
+sense-enable chain. SE isolates the bitlines from the sense amplifiers, fires them and ends
+WLEN. The output latch listens to the sense-amplifier nodes only while SE is high, so Q
+changes only on a read and holds through writes and precharge.
+
+### 3.2 End of an access
+
+A dummy wordline, driven from WLEN like a data row and loaded like one, returns WL_OFF once
+every wordline is down. Precharge restarts on WL_OFF after a finished read or a falling
+clock, and the input latches reopen only when CLK is low and WL_OFF is high.
+
+### 3.3 Read, low range
+
+The sequencer gives BOOST as an enable level, set up before the edge from READ and the
+sampled RANGE. The control block latches it and starts the boost pulse BOOST_ACT from the
+buffered clock. The boost block turns the header off, then drives the bottom plate of the
+lift capacitor from VSS to VDD, which lifts VDDA. BOOST_GO, sensed from the plate, releases
+the wordline. Two replica cells discharge RBL in this range, which moves SE later for the
+lower cell current. BOOST_ACT ends once the read is done and every wordline is down, the
+plate falls at once, and the header turns on after a fixed delay. The lift therefore lasts
+for the read alone, whatever the clock-high time.
+
+### 3.4 Write
+
+The wordline rises as for a read and RWL stays low. The write drivers pull one bitline of
+each column to VSS while WLEN is high, and the wordline ends at the falling clock edge. A
+write wordline waits for HEADER_ON, so a write never meets a lifted rail.
+
+### 3.5 Reset and power-up
+
+While RST_N is low the sequencer holds READ, WRITE and BOOST low, and LOW follows RANGE.
+Cells power up in unknown states, so every bench writes before it reads.
+
+## 4. Characteristics
+
+RESULTS_SECTION
+
+## 5. Curves
+
+CURVES_SECTION
+
+## 6. Blocks
+
+The leaf blocks and their main sizes are listed below (W/L in um).
+
+| Block | Contents |
+|-------|----------|
+| bitcell | 6T, PD 1.26/0.15, PG 0.64/0.15, PU 0.42/0.15, rail and n-well on VDDA |
+| replica_column | 16 cells on RBL, 4 on RWL (2 switched off by LOW_N), 28 RWL load gates, RBL precharge |
+| se_driver | skewed RBL detector, NAND with READ, SE driver 16/6, SEB driver 4/4 |
+| sense_amp | PMOS isolation 1.0/0.15, NMOS pair 2.0/0.5, PMOS pair 1.0/0.3, tail 2.0/0.15 |
+| precharge | two 1.5/0.15 loads and a 0.84/0.15 equaliser |
+| write_driver | data latch, two stacks of 2.0/0.15 pull-downs |
+| row_decoder | address latches, 2-to-4 NAND predecoders, NOR3 with WLEN_N, two-stage drivers, RWL, dummy row with 32 load gates, WL_OFF |
+| output_latch | SEB-gated NOR inputs, NOR set-reset latch, Q driver 2.0/1.0 |
+| control | clock buffer, OPEN, mode latches, done latch, WLEN_N gating, write drive, precharge, BOOST_ACT |
+| boost | header 4 x 6/0.15 with its gate driver on VDDA, clamp 1.0/0.15, 4 lift and 11 rail MIM units of 10 x 10 um, plate driver 5 x 10/0.15 |
+| sequencer | SystemVerilog, co-simulated; bridges at VDD/2 with the clock-to-Q of sky130_fd_sc_hd__dfxtp_1 (0.21 ns at ff_n40C_1v95 for READ and WRITE, 1.28/1.00 ns at ss_n40C_1v40 for LOW and BOOST), standing in until the sequencer's own flow gives its timing |
+
+The sequencer is a digital model and draws no charge in the benches. Its energy is not in
+the read energy figure, since its flow is not run yet.
+
+## 7. Verification
+
+The benches drive every input through 500 ohm with 100 ps edges, 0.3 ns after the rising
+edge, feed VDD through 1 ohm and load each Q with 10 fF. The clock runs at 100 MHz with
+5 ns high in the normal range and at 50 MHz with 15 ns high and 5 ns low in the low range.
+
+| Bench | What it does | Figures |
+|-------|--------------|---------|
+| march | writes 16 different words and reads them back, then the checkerboard (read 0 to 15) and its inverse (read 15 to 0) | errors, access_ns, rail_max_v, lift_min_v, write_lift_max_v, read_energy_pj |
+| split | whole macro with mismatch on every device, writes 0x5555 to one row and reads it | split_mv |
+| hold | a read with 500 ns of clock high, then a write of the complement elsewhere with 500 ns of clock high | rest_lift_v, q_hold_errors |
+
+The unique-word pass catches a decoder that maps two addresses onto one row, which the
+checkerboard alone cannot. Access time is taken from CLK at 50% to the slowest Q bit at 50%
+on every read whose expected word differs from the one before, and a read whose expected
+edge never comes counts as an error. Read energy is the mean over all reads of the charge
+drawn from VDD over the cycle, times VDD. Lifts are VDDA - VDD while the addressed wordline
+is above VDD/2.
