@@ -64,7 +64,7 @@ def split_curve(path, name):
     axis.axvline(0, color="grey", linewidth=0.8)
     axis.set_xlabel("time from SE at 50% (ns)")
     axis.set_ylabel("V")
-    axis.set_title("Bitlines at sense enable, ss, 1.40 V, -40 C, low range")
+    axis.set_title("Bitlines at sense enable, ss, 1.40 V, -40 C, low range, worst sample")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower left", fontsize=8)
     figure.tight_layout()

@@ -39,7 +39,41 @@ sequencer is SystemVerilog, co-simulated in ngspice through d_cosim.
 The table below gives the figures of the sign-off runs named in its last column. The datasheet
 in doc/datasheet.md has the rest.
 
-RESULTS_TABLE
+Every figure is from the schematic (transistors with junction areas and estimated wire
+loads) and comes from one CI run of commit 3049709 (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`), whose worst values stand in
+build/signoff/sram16x16/spec/values.csv. The sign-off verdict of that run is SIGNOFF OPEN: every
+row below is met, and the open items are the parts not built yet (signoff/pending).
+
+| Row | Limit | Worst | Where |
+|-----|-------|-------|-------|
+| function_typical, march errors | 0 bits | 0 | tt, 1.80 V |
+| march_normal, march errors | 0 bits | 0 | every corner, 1.62 and 1.98 V |
+| march_low, march errors | 0 bits | 0 | every corner, 1.40 and 1.60 V |
+| access_normal | at most 6 ns | 1.336 ns | ss, 1.62 V |
+| access_low | at most 15 ns | 4.198 ns | ss, 1.40 V |
+| access_low_stretch | at most 10 ns | 4.198 ns | ss, 1.40 V |
+| split_mismatch, 50 samples | at least 50 mV | 1155 mV | ss, 1.40 V, sample 29 |
+| read_energy | at most 6 pJ | 5.533 pJ | tt, 1.80 V |
+| boost_rail | at most 1.98 V | 1.890 V | ff, 1.60 V |
+| lift_min (project) | at least 0.15 V | 0.213 V | ss, 1.40 V |
+| write_lift_max (project) | at most 0.02 V | 2.4 mV | sf, 1.60 V |
+| rest_lift (project) | at most 0.02 V | 0.1 mV | tt, 1.40 V |
+| q_hold_low, q_hold_normal (project) | 0 bits | 0 | every corner, 1.40 V and 1.98 V |
+
+The march at the typical corner, from the same run, gives the figures below at its five supply
+points.
+
+| Supply | Range | Errors | Access | Read energy | Least lift | Write lift |
+|--------|-------|--------|--------|-------------|------------|------------|
+| 1.62 V | normal | 0 | 1.095 ns | 4.43 pJ | | |
+| 1.80 V | normal | 0 | 0.896 ns | 5.53 pJ | | |
+| 1.98 V | normal | 0 | 0.772 ns | 6.78 pJ | | |
+| 1.40 V | low | 0 | 3.071 ns | 5.24 pJ | 0.231 V | 1.3 mV |
+| 1.60 V | low | 0 | 2.244 ns | 6.92 pJ | 0.264 V | 2.0 mV |
+
+The bit-fail model, the sequencer bench, its reset test and flow, the drawn blocks and the
+planted faults are not built yet, so their rows are not measured. The whole `.ci/run` took
+3,563 s of wall time on eight cores.
 
 ## Use
 

@@ -13,7 +13,7 @@ The array has no column multiplexer. A word is one row of 16 cells, so every acc
 full-row access and no cell is half-selected.
 
 Every figure below is from a schematic simulation (transistors with junction areas and
-estimated wire loads) unless it says otherwise. No block is drawn yet.
+estimated wire loads). No block is drawn yet.
 
 ## 2. Pins
 
@@ -80,11 +80,59 @@ Cells power up in unknown states, so every bench writes before it reads.
 
 ## 4. Characteristics
 
-RESULTS_SECTION
+The characteristics below come from the CI run of commit 3049709 (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). Each figure is the worst over the five
+corners listed at the end of this section and the supply points given, from the schematic.
+
+| Parameter | Condition | Limit | Value | Unit |
+|-----------|-----------|-------|-------|------|
+| Bit errors, checkerboard, inverse and unique words | all corners, 1.40 to 1.98 V | 0 | 0 | bits |
+| Read access, normal range | 1.62 and 1.98 V | at most 6 | 1.336 (ss, 1.62 V) | ns |
+| Read access, low range | 1.40 and 1.60 V | at most 15 (stretch 10) | 4.198 (ss, 1.40 V) | ns |
+| Bitline split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 50 | 1155 | mV |
+| Read energy per word | tt, 1.80 V, 27 C | at most 6 | 5.533 | pJ |
+| Highest boosted rail | ff, 1.60 V, -40 C | at most 1.98 | 1.890 | V |
+| Least lift during a read | low range, all corners | at least 0.15 | 0.213 (ss, 1.40 V) | V |
+| Highest lift during a write | low range, all corners | at most 0.02 | 0.0024 | V |
+| Lift 10 ns after the read wordline falls, 500 ns clock high | 1.40 V, all corners | at most 0.02 | 0.0001 | V |
+| Q bits lost in a 500 ns write after a read | 1.40 and 1.98 V, all corners | 0 | 0 | bits |
+
+The read access over all normal-range points runs from 0.637 ns (ff, 1.98 V) to 1.336 ns, and
+over the low-range points from 1.886 ns (ff, 1.60 V) to 4.198 ns. The split is close to the full
+supply at every sample, because a bitline of 16 cells (about 20 fF) discharges within about
+0.5 ns of the wordline while the replica and sense-enable chain take longer. Read energy at
+1.98 V reaches 6.95 pJ (sf) and at 1.60 V in the low range 7.06 pJ (sf). The specification
+bounds it at 1.80 V only.
+
+The corners are listed below.
+
+| Corner | Process | Temperature | Passives |
+|--------|---------|-------------|----------|
+| tt | typical | 27 C | typical |
+| ss | slow | -40 C | res high, cap low |
+| ff | fast | -40 C | res low, cap high |
+| sf | fast nfet, slow pfet | 125 C | typical |
+| fs | slow nfet, fast pfet | -40 C | typical |
+
+The bit-fail probability, the end-of-life figure, vmin and the model's split agreement come
+from the bit-fail model, which is not built yet. No figure here is from an extracted layout.
 
 ## 5. Curves
 
-CURVES_SECTION
+The curves below are drawn by doc/plots/make_plots.py from the raw files of the same run.
+The first shows a read at tt, 1.80 V in the normal range, where the wordline rises 0.33 ns
+after the clock and Q0 follows at 0.80 ns.
+
+![Read, normal range](plots/read_normal.png)
+
+The second shows a boosted read at tt, 1.40 V. VDDA rises by about 0.23 V before the wordline,
+and falls back to VDD once the wordline is down, 10 ns before the clock falls.
+
+![Boosted read, low range](plots/read_low.png)
+
+The third shows the bitlines of two columns around sense enable at ss, 1.40 V, -40 C, in the
+mismatch sample with the smallest split (sample 29).
+
+![Bitlines at sense enable](plots/split_ss.png)
 
 ## 6. Blocks
 

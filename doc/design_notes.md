@@ -56,3 +56,21 @@ The first array level modelled the pull-up wells as one diode of 1,600 um2 and 1
 perimeter, which the kit's junction model puts at 1.14 pF, above the 0.17 to 0.76 pF of the
 architecture, because the sidewall term dominates. Mirrored column pairs share one well strip, so nine
 strips of 2.0 x 50 um (900 um2, 940 um) are the drawn estimate, about 0.6 pF.
+
+## 7. Run time of the march
+
+One march run, with the 250 ps maximum step, took 1,043 s of CPU at tt, 1.80 V (18,140 time
+points) and 1,305 s at tt, 1.40 V (23,892 points over 2.0 us, low-range clock), each measured
+with four or five other simulations sharing the machine (`signoff run
+signoff/sram16x16.toml -j 5` and `signoff sim signoff/sram16x16.toml march --corner tt --at
+vdd=1.4 --at low_range=1`). That is above the 10 min per run of the architecture's budget, so
+the whole sign-off run takes more than an hour on eight cores instead of 30 min. The cost
+is the device evaluation at every point. Cutting the simulated time, for example sharing one
+supply point between the march and the hold bench, is left open, and the CI time is stated
+with each run.
+
+The CI run of commit 3049709 (`.ci/run` on a clean clone with an empty HOME, eight cores)
+took 3,563 s of wall time, almost all of it the 21 march runs, 50 split samples and 10 hold
+runs of `signoff run`. On a machine with two cores the same run would take about four hours,
+above the two-hour limit of CI, so the march run time has to come down before the project
+can move to a smaller machine.
