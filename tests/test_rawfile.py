@@ -3,6 +3,8 @@
 # ============================================================================
 
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,8 +17,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rawfile  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-BINARY = CASES / "rc_step.rawbin"
-ASCII = CASES / "rc_step_ascii.rawbin"
 
 TAU = 1e-9
 RAMP_START = 0.45e-9
@@ -76,8 +76,21 @@ def step_response(time):
     return 1.0 - TAU / RAMP * (1.0 - math.exp(-RAMP / TAU)) * np.exp(-after_ramp / TAU)
 
 
-def test_binary_matches_rc_response():
-    vectors = rawfile.read(BINARY)
+# ----------------------------------------------------------------------------
+# Real ngspice output, written at test time from tests/cases/rc_step.cir
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def rc_step(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc_step")
+    shutil.copy(CASES / "rc_step.cir", folder)
+    subprocess.run(["ngspice", "-b", "rc_step.cir"], cwd=folder, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, timeout=120)
+    return {"binary": folder / "rc_step.rawbin", "ascii": folder / "rc_step_ascii.rawbin"}
+
+
+def test_binary_matches_rc_response(rc_step):
+    vectors = rawfile.read(rc_step["binary"])
     assert list(vectors) == ["time", "v(in)", "v(out)"]
     time, out = vectors["time"], vectors["v(out)"]
     after = time > RAMP_START + RAMP + 0.05e-9
@@ -86,23 +99,23 @@ def test_binary_matches_rc_response():
     assert time[-1] == pytest.approx(3e-9)
 
 
-def test_ascii_matches_binary():
-    binary = rawfile.read(BINARY)
-    text = rawfile.read(ASCII)
+def test_ascii_matches_binary(rc_step):
+    binary = rawfile.read(rc_step["binary"])
+    text = rawfile.read(rc_step["ascii"])
     assert list(text) == list(binary)
     for name in binary:
         np.testing.assert_allclose(text[name], binary[name], rtol=1e-12, atol=1e-18)
 
 
-def test_select_by_plain_name():
-    vectors = rawfile.read(BINARY, ["out", "IN", "time"])
+def test_select_by_plain_name(rc_step):
+    vectors = rawfile.read(rc_step["binary"], ["out", "IN", "time"])
     assert list(vectors) == ["out", "IN", "time"]
     assert vectors["out"][-1] > 0.8
 
 
-def test_missing_vector_raises():
+def test_missing_vector_raises(rc_step):
     with pytest.raises(rawfile.RawFileError, match="q0"):
-        rawfile.read(BINARY, ["out", "q0"])
+        rawfile.read(rc_step["binary"], ["out", "q0"])
 
 
 def test_missing_file_raises(tmp_path):
@@ -110,17 +123,17 @@ def test_missing_file_raises(tmp_path):
         rawfile.read(tmp_path / "absent.raw")
 
 
-@pytest.mark.parametrize("source", [BINARY, ASCII])
-def test_truncated_file_raises(tmp_path, source):
-    data = source.read_bytes()
+@pytest.mark.parametrize("source", ["binary", "ascii"])
+def test_truncated_file_raises(tmp_path, rc_step, source):
+    data = rc_step[source].read_bytes()
     path = tmp_path / "cut.raw"
     path.write_bytes(data[: len(data) - 100])
     with pytest.raises(rawfile.RawFileError, match="truncated"):
         rawfile.read(path)
 
 
-def test_truncated_header_raises(tmp_path):
-    data = BINARY.read_bytes()
+def test_truncated_header_raises(tmp_path, rc_step):
+    data = rc_step["binary"].read_bytes()
     path = tmp_path / "cut.raw"
     path.write_bytes(data[:150])
     with pytest.raises(rawfile.RawFileError):

@@ -1,6 +1,6 @@
 RC step for the raw file reader tests
 * ============================================================================
-* rc_step.cir : RC step written as binary and ascii raw files
+* rc_step.cir : RC step for the raw file reader tests
 * ============================================================================
 
 * Step of 1 V with a 100 ps edge centred on 0.5 ns, into 1 kohm and 1 pF
