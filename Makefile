@@ -2,16 +2,20 @@
 # Makefile : build, simulate and sign off sram16x16
 # ============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CORNER  ?= tt
+PYTHON    ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+SIGNOFF   ?= signoff
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+MACRO_CONFIG  := signoff/sram16x16.toml
+BLOCK_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
+CROSSINGS := $(filter-out crossings/corners.toml,$(wildcard crossings/*.toml))
+CORNER    ?= tt
 
 GENERATED := cells/row_decoder.sp cells/hier/column.sp cells/hier/array.sp \
-             benches/march_stimulus.inc benches/split_stimulus.inc benches/hold_stimulus.inc
+             $(wildcard benches/*_stimulus.inc)
 
-.PHONY: all rtl generated generated-check test march split check pending clean
+.PHONY: all rtl layout generated generated-check test march split crossings check pending clean
 
 all: march
 
@@ -26,12 +30,20 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 # ----------------------------------------------------------------------------
+# Drawn core, streamed to build/layout
+# ----------------------------------------------------------------------------
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/draw_core.py build/layout
+
+# ----------------------------------------------------------------------------
 # Generated netlists and stimulus
 # ----------------------------------------------------------------------------
 generated:
 	$(PYTHON) cells/gen_row_decoder.py
 	$(PYTHON) cells/hier/gen_hier.py
 	$(PYTHON) benches/pattern.py
+	$(PYTHON) benches/cycles_stimulus.py
 
 # every generated file must equal what its generator writes now
 generated-check: generated
@@ -52,9 +64,30 @@ split: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl generated-check test
-	status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+# The drawn blocks' runs are short and take one core each, so they run
+# beside the macro's run and their logs print once it is done.
+check: rtl layout generated-check test
+	mkdir -p build/check
+	status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/check/$$name.status; \
+	  ( $(SIGNOFF) run $$config -j 1 > build/check/$$name.log 2>&1; \
+	    echo $$? > build/check/$$name.status ) & \
+	done; \
+	$(SIGNOFF) run $(MACRO_CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "== $$config =="; cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI: every block bench once at each crossing corner
+# ----------------------------------------------------------------------------
+crossings: rtl layout
+	status=0; for config in $(CROSSINGS); do \
+	  $(PYTHON) crossings/run.py $$config || status=1; \
 	done; exit $$status
 
 pending:

@@ -190,20 +190,27 @@ def march(vectors, cycles=pattern.SCHEDULES["march"]):
 
 
 def split(vectors, cycles=pattern.SCHEDULES["split"]):
-    names = ["se"] + bit_names("bl") + bit_names("blb")
+    """Bitline and sense-node splits at SE, signed by the bit that the read must return.
+
+    A column that reads the wrong value splits the wrong way, so its figure is
+    negative, and its Q bit counts as an error."""
+    names = ["se"] + bit_names("bl") + bit_names("blb") + bit_names("sap") + bit_names("san")
+    names += bit_names("q")
     waves = Waveforms(vectors, cycles, names)
-    splits = []
-    for index, _ in waves.of_kind("read"):
+    errors, _ = read_results(waves)
+    bitline, sense = [], []
+    for index, cycle in waves.of_kind("read"):
         start, stop = waves.span(index)
         fire = crossings(waves.time, waves["se"], waves.level, True, start, stop)
         if fire.size == 0:
             raise MeasureError(f"se never rises in the read of cycle {index}")
         for bit in range(pattern.BITS):
-            difference = waves[f"bl{bit}"] - waves[f"blb{bit}"]
-            splits.append(abs(value_at(waves.time, difference, fire[0])))
-    if not splits:
+            sign = 1.0 if cycle.expect >> bit & 1 else -1.0
+            bitline.append(sign * value_at(waves.time, waves[f"bl{bit}"] - waves[f"blb{bit}"], fire[0]))
+            sense.append(sign * value_at(waves.time, waves[f"sap{bit}"] - waves[f"san{bit}"], fire[0]))
+    if not bitline:
         raise MeasureError("the schedule has no read")
-    return {"split_mv": min(splits) * 1e3}
+    return {"split_mv": min(bitline) * 1e3, "sense_split_mv": min(sense) * 1e3, "errors": errors}
 
 
 def hold(vectors, cycles=pattern.SCHEDULES["hold"]):
@@ -250,7 +257,29 @@ def hold(vectors, cycles=pattern.SCHEDULES["hold"]):
     return {"errors": errors, "q_hold_errors": int(disturbed), "rest_lift_v": float(max(rests))}
 
 
-BENCHES = {"march": march, "split": split, "hold": hold}
+def holdtime(vectors, cycles=pattern.SCHEDULES["holdtime"]):
+    waves = Waveforms(vectors, cycles, bit_names("q"))
+    errors, _ = read_results(waves)
+    return {"errors": errors}
+
+
+def errors_and_rail(vectors, cycles):
+    waves = Waveforms(vectors, cycles, ["vdda"] + bit_names("q"))
+    errors, _ = read_results(waves)
+    rail = window(waves.time, waves.edges[0], waves.time[-1], waves["vdda"])[1]
+    return {"errors": errors, "rail_max_v": float(np.max(rail))}
+
+
+def range_change(vectors, cycles=pattern.SCHEDULES["range_change"]):
+    return errors_and_rail(vectors, cycles)
+
+
+def misuse(vectors, cycles=pattern.SCHEDULES["misuse"]):
+    return errors_and_rail(vectors, cycles)
+
+
+BENCHES = {"march": march, "split": split, "hold": hold, "holdtime": holdtime,
+           "range_change": range_change, "misuse": misuse}
 
 
 # ----------------------------------------------------------------------------
@@ -267,7 +296,7 @@ def figure_lines(figures):
 
 def main(argv):
     if len(argv) not in (1, 2) or argv[0] not in BENCHES:
-        print("usage: measure.py march|split|hold [RAWFILE]", file=sys.stderr)
+        print(f"usage: measure.py {'|'.join(BENCHES)} [RAWFILE]", file=sys.stderr)
         return 2
     bench = argv[0]
     if len(argv) == 2:

@@ -52,6 +52,8 @@ class Cycle:
     data: int = 0
     expect: int = None
     long: bool = False
+    range: int = None
+    supply: str = None
 
 
 class Schedule:
@@ -64,8 +66,11 @@ class Schedule:
     def reset(self):
         self.cycles.append(Cycle("reset"))
 
-    def idle(self):
-        self.cycles.append(Cycle("idle"))
+    def idle(self, range=None, supply=None):
+        """An idle cycle. RANGE takes its new level after the edge before it,
+        so that LOW loads it at this cycle's edge, and the supply moves to the
+        named level while the clock is high."""
+        self.cycles.append(Cycle("idle", range=range, supply=supply))
 
     def write(self, address, data, long=False):
         self.memory[address] = data & MASK
@@ -83,23 +88,21 @@ class Schedule:
 
 
 def march():
+    """March elements: up(w unique), up(r unique, w checkerboard),
+    down(r checkerboard, w inverse), up(r inverse)."""
     schedule = Schedule()
     schedule.start()
+    words = range(WORDS)
 
-    # Unique words
-    for address in range(WORDS):
+    for address in words:
         schedule.write(address, unique_word(address))
-    for address in range(WORDS):
+    for address in words:
         schedule.read(address)
-
-    # Checkerboard and inverse
-    for address in range(WORDS):
         schedule.write(address, checkerboard(address))
-    for address in range(WORDS):
+    for address in reversed(words):
         schedule.read(address)
-    for address in range(WORDS):
         schedule.write(address, invert(checkerboard(address)))
-    for address in reversed(range(WORDS)):
+    for address in words:
         schedule.read(address)
 
     schedule.idle()
@@ -130,14 +133,66 @@ def hold():
     return tuple(schedule.cycles)
 
 
-SCHEDULES = {"march": march(), "split": split(), "hold": hold()}
+def holdtime():
+    """Every input pin toggles after each edge: address and data between the
+    two writes, WEN from write to read and from read to write."""
+    schedule = Schedule()
+    schedule.start()
+    schedule.write(5, 0x5A5A)
+    schedule.write(10, 0xA5A5)
+    schedule.read(5)
+    schedule.write(10, 0x0FF0)
+    schedule.read(5)
+    schedule.read(10)
+    schedule.idle()
+    return tuple(schedule.cycles)
+
+
+def range_change():
+    """Low range to normal and back, each at an idle edge with the supply moved
+    inside that idle cycle."""
+    schedule = Schedule()
+    schedule.start()
+    schedule.write(3, 0x3C3C)
+    schedule.write(12, 0xC3C3)
+    schedule.read(3)
+
+    schedule.idle(range=0, supply="vdd_normal")
+    schedule.read(12)
+    schedule.write(3, 0xA5A5)
+    schedule.read(3)
+
+    schedule.idle(range=1, supply="vdd")
+    schedule.read(12)
+    schedule.write(12, 0x5A5A)
+    schedule.read(3)
+    schedule.read(12)
+    schedule.idle()
+    return tuple(schedule.cycles)
+
+
+def misuse():
+    schedule = Schedule()
+    schedule.start()
+    schedule.write(6, 0x6969)
+    schedule.read(6)
+    schedule.read(6)
+    schedule.idle()
+    return tuple(schedule.cycles)
+
+
+SCHEDULES = {"march": march(), "split": split(), "hold": hold(), "holdtime": holdtime(),
+             "range_change": range_change(), "misuse": misuse()}
+
+# Benches whose inputs change at the deck parameter tin after the edge
+SWEPT_HOLD = ("holdtime",)
 
 
 # ----------------------------------------------------------------------------
 # Times as deck parameter expressions
 # ----------------------------------------------------------------------------
 
-PARAMETERS = ("t0", "tcyc", "thigh", "tlong", "tlow")
+PARAMETERS = ("t0", "tcyc", "thigh", "tlong", "tlow", "tin")
 
 
 @dataclass(frozen=True)
@@ -202,9 +257,16 @@ def fall_times(cycles, parameters):
 
 def pin_levels(cycles):
     """Logic level of every input pin but CLK and RANGE, cycle by cycle."""
-    state = {"RST_N": 0, "CEN": 1, "WEN": 1, "address": 0, "data": 0}
+    state = {"RST_N": 0, "CEN": 1, "WEN": 1, "RANGE": None, "address": 0, "data": 0}
+    ranges = [cycle.range for cycle in cycles if cycle.range is not None]
+    if ranges:
+        state["RANGE"] = 1 - ranges[0]
     table = []
     for cycle in cycles:
+        if cycle.range is not None:
+            if cycle.kind != "idle":
+                raise ValueError("RANGE may change only before an idle edge")
+            state["RANGE"] = cycle.range
         if cycle.kind == "reset":
             state.update(RST_N=0, CEN=1)
         elif cycle.kind == "idle":
@@ -216,7 +278,7 @@ def pin_levels(cycles):
         else:
             raise ValueError(f"unknown cycle kind {cycle.kind!r}")
 
-        levels = {pin: state[pin] for pin in ("RST_N", "CEN", "WEN")}
+        levels = {pin: state[pin] for pin in ("RST_N", "CEN", "WEN", "RANGE")}
         for bit, pin in enumerate(ADDRESS_PINS):
             levels[pin] = state["address"] >> bit & 1
         for bit, pin in enumerate(DATA_PINS):
@@ -253,20 +315,34 @@ def clock_points(cycles):
     return points
 
 
-def input_points(cycles, pin):
+def input_points(cycles, pin, swept=False):
     half = EDGE_PS // 2
     edges, _ = edge_instants(cycles)
     levels = [row[pin] for row in pin_levels(cycles)]
     points = [(Instant(), levels[0])]
     for index in range(1, len(cycles)):
         if levels[index] != levels[index - 1]:
-            change = edges[index - 1].shifted(INPUT_DELAY_PS)
+            if swept:
+                change = edges[index - 1].plus("tin")
+            else:
+                change = edges[index - 1].shifted(INPUT_DELAY_PS)
             points += [(change.shifted(-half), levels[index - 1]), (change.shifted(half), levels[index])]
+    return points
+
+
+def supply_points(cycles):
+    """Supply steps 2 ns to 5 ns after the edge of each idle cycle that names one."""
+    edges, _ = edge_instants(cycles)
+    points = [(Instant(), "vdd")]
+    for edge, cycle in zip(edges, cycles):
+        if cycle.supply is not None and cycle.supply != points[-1][1]:
+            points += [(edge.shifted(2000), points[-1][1]), (edge.shifted(5000), cycle.supply)]
     return points
 
 
 def render(bench):
     cycles = SCHEDULES[bench]
+    swept = bench in SWEPT_HOLD
     _, end = edge_instants(cycles)
     name = f"{bench}_stimulus.inc"
     rule = "* " + "=" * 76
@@ -283,17 +359,25 @@ def render(bench):
     ]
     lines += pwl_source("CLK", clock_points(cycles))
     lines += ["", "* Range"]
-    lines.append("VRANGE_src range_src 0 PWL(0 {low_range*vdd})")
-    lines.append(f"RRANGE range_src range {SOURCE_OHMS}")
+    if any(cycle.range is not None for cycle in cycles):
+        lines += pwl_source("RANGE", input_points(cycles, "RANGE"))
+    else:
+        lines.append("VRANGE_src range_src 0 PWL(0 {low_range*vdd})")
+        lines.append(f"RRANGE range_src range {SOURCE_OHMS}")
+    if any(cycle.supply is not None for cycle in cycles):
+        lines += ["", "* Supply"]
+        lines.append("Vsup vsup 0 PWL(")
+        lines += [f"+ {instant.expression():<28} {{{level}}}" for instant, level in supply_points(cycles)]
+        lines.append("+ )")
     lines += ["", "* Control"]
     for pin in ("RST_N", "CEN", "WEN"):
-        lines += pwl_source(pin, input_points(cycles, pin))
+        lines += pwl_source(pin, input_points(cycles, pin, swept))
     lines += ["", "* Address"]
     for pin in ADDRESS_PINS:
-        lines += pwl_source(pin, input_points(cycles, pin))
+        lines += pwl_source(pin, input_points(cycles, pin, swept))
     lines += ["", "* Data"]
     for pin in DATA_PINS:
-        lines += pwl_source(pin, input_points(cycles, pin))
+        lines += pwl_source(pin, input_points(cycles, pin, swept))
     return "\n".join(lines) + "\n"
 
 

@@ -7,7 +7,8 @@ sram16x16 design review
 
 The architecture was read against the specification by reviewers who had no part in it,
 and each finding below was worked through a concrete case before the architecture was
-fixed. Cases 14 to 18 came from a second reading of it. The table gives the failing case, its
+fixed. Cases 14 to 18 came from a second reading of it, and cases 19 to 23 from the review
+of the first whole macro, with a short whole-macro probe at four crossings. The table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -133,7 +134,48 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - medium
      - A new RANGE must be set up before a rising edge at which CEN is high, and accesses may
        start at the following edge.
-     - rule in the datasheet; the whole-macro test of both directions is not built yet (listed)
+     - rule in the datasheet; range_change and range_change_rail (both directions, 1.60 V)
+   * - 19
+     - The split figure took \|BL - BLB\| and the split deck saved no Q, so a mismatch sample
+       whose write failed or whose cell flipped in the read split about a volt the wrong way
+       and passed. The march, the only bench that checked Q, runs without mismatch.
+     - high
+     - Each column's split is signed by the expected bit, so a wrong read gives a negative
+       split. The split deck saves Q, and split.errors counts the wrong bits of every sample.
+       A unit test fails on an inverted column.
+     - split_mismatch; split_errors (0 bits over 50 samples at ss, 1.40 V)
+   * - 20
+     - The PMOS isolation clips the low bitline at about a threshold, so the sense nodes see
+       574 to 665 mV where the bitlines show 1.2 to 1.6 V. An offset set against the bitline
+       split overstates the margin about twice.
+     - medium
+     - The split deck prints the signed sense-node split (SAP - SAN as SE rises) beside
+       split_mv.
+     - sense_split (at least 90 mV, six offset sigmas, over 50 samples at ss, 1.40 V)
+   * - 21
+     - At fs, -40 C, 1.98 V the bitlines overshoot to 2.07 V, coupled from PCHG_N and the
+       wordline, and PCHG_N crosses 50% only 77 to 84 ps before the wordline rises.
+     - low
+     - Measured on the short cycles bench at every corner (bitline_max_v and pchg_to_wl_ps),
+       with the results in the design notes.
+     - cycles rows (errors, bitline_max_v)
+   * - 22
+     - Every bench changed its inputs exactly at the stated 0.3 ns hold time, and READ and
+       WRITE reach the control latches without a register, so the hold margin was unknown.
+     - medium
+     - The holdtime bench changes every input earlier after the edge. At ff, -40 C, 1.98 V
+       the macro held with inputs changing 0.05 ns after the edge and lost the address at
+       0 ns (write data landed in the previous row), so the stated 0.3 ns keeps at least
+       0.25 ns of margin.
+     - hold_margin (0 bits with inputs changing 0.1 ns after the edge, every corner)
+   * - 23
+     - One march run cost 1,000 to 1,300 s of CPU and 2.1 GB, the XSPICE bridges force trtol
+       to 1 for the whole circuit, and CI took 63 minutes.
+     - medium
+     - reltol=2e-3 with bypass=1 in the whole-macro decks, the march as March elements with
+       a write right after each read of the same word, the drawn blocks' runs beside the
+       macro's, no more than eight whole-macro runs at once.
+     - CPU time and CI wall time in the design notes
 
 2. Found sound
 ==============

@@ -186,7 +186,9 @@ def test_march_late_bits_are_errors_and_not_timed():
 
 def test_march_early_change_is_an_error():
     # A bit that is already right at the edge, though its word changed, never made its edge.
-    vectors = march_vectors(delay=lambda read, bit: -2 * NS if (read, bit) == (16, 0)
+    before, after = (MARCH[index].expect for index in READS[15:17])
+    bit = next(bit for bit in range(16) if (before ^ after) >> bit & 1)
+    vectors = march_vectors(delay=lambda read, b: -2 * NS if (read, b) == (16, bit)
                             else (5 * NS if read == 16 else 2 * NS))
     figures = measure.march(vectors)
     assert figures["errors"] == 1
@@ -262,11 +264,14 @@ def test_march_missing_vector_fails(name):
 # Split waveforms
 # ----------------------------------------------------------------------------
 
-def split_vectors(splits, fire=3 * NS, se_rises=True):
+def split_vectors(splits, fire=3 * NS, se_rises=True, sense=None, q_wrong=()):
+    """Split read of 0x5555. Each split is signed by the bit the read must return,
+    so a negative one is a column that reads the wrong value."""
+    sense = [value / 2 for value in splits] if sense is None else sense
     clk, edges, end = clock(SPLIT)
     se = Signal()
-    bl = [Signal(VSUP) for _ in range(16)]
-    blb = [Signal(VSUP) for _ in range(16)]
+    nodes = {name: [Signal(VSUP) for _ in range(16)] for name in ("bl", "blb", "sap", "san")}
+    q = [Signal() for _ in range(16)]
     for index, cycle in enumerate(SPLIT):
         if cycle.kind != "read":
             continue
@@ -275,28 +280,68 @@ def split_vectors(splits, fire=3 * NS, se_rises=True):
             se.pulse(edge + fire, edge + fire + 1.5 * NS, VSUP)
 
         # The low side falls linearly from 1 ns, so the split at fire is known.
-        for column, value in enumerate(splits):
-            low = bl[column] if value < 0 else blb[column]
-            slope = abs(value) / (fire - 1 * NS)
-            low.times += [edge + 1 * NS, edge + 6 * NS]
-            low.values += [VSUP, VSUP - slope * 5 * NS]
+        for column in range(16):
+            one = bool(cycle.expect >> column & 1)
+            for pair, value in ((("bl", "blb"), splits[column]), (("sap", "san"), sense[column])):
+                high_reads_one = (value > 0) == one
+                low = nodes[pair[1] if high_reads_one else pair[0]][column]
+                slope = abs(value) / (fire - 1 * NS)
+                low.times += [edge + 1 * NS, edge + 6 * NS]
+                low.values += [VSUP, VSUP - slope * 5 * NS]
+            level = one != (column in q_wrong)
+            if level:
+                q[column].ramp(edge + fire + 1 * NS, VSUP)
     signals = {"clk": clk, "vsup": constant(VSUP), "se": se}
-    signals.update({f"bl{column}": bl[column] for column in range(16)})
-    signals.update({f"blb{column}": blb[column] for column in range(16)})
+    for name, columns in nodes.items():
+        signals.update({f"{name}{column}": columns[column] for column in range(16)})
+    signals.update({f"q{column}": q[column] for column in range(16)})
     return sampled(signals, end)
 
 
 @pytest.mark.parametrize("order", ["first", "last"])
 def test_split_worst_column(order):
-    splits = [0.12 if column % 2 else -0.11 for column in range(16)]
+    splits = [0.12 if column % 2 else 0.11 for column in range(16)]
     splits[worst_at(order, 16)] = 0.055
-    assert measure.split(split_vectors(splits))["split_mv"] == pytest.approx(55.0, abs=1e-6)
+    figures = measure.split(split_vectors(splits))
+    assert figures["split_mv"] == pytest.approx(55.0, abs=1e-6)
+    assert figures["errors"] == 0
 
 
-def test_split_of_either_sign():
+@pytest.mark.parametrize("column", [0, 1])
+def test_split_inverted_column_is_negative(column):
+    # Column 0 must read 1 and column 1 must read 0, so both signs are covered.
     splits = [0.2] * 16
-    splits[6] = -0.07
-    assert measure.split(split_vectors(splits))["split_mv"] == pytest.approx(70.0, abs=1e-6)
+    splits[column] = -0.3
+    figures = measure.split(split_vectors(splits, q_wrong=(column,)))
+    assert figures["split_mv"] == pytest.approx(-300.0, abs=1e-6)
+    assert figures["sense_split_mv"] == pytest.approx(-150.0, abs=1e-6)
+    assert figures["errors"] == 1
+
+
+def test_split_sign_follows_expected_bit():
+    # BL above BLB is right for column 0 (reads 1) and wrong for column 1 (reads 0).
+    vectors = split_vectors([0.1] * 16)
+    fire = pattern.edge_times(SPLIT, TIMING)[0][4] + 3 * NS
+    difference = [np.interp(fire, vectors["time"], vectors[f"bl{column}"] - vectors[f"blb{column}"])
+                  for column in (0, 1)]
+    assert difference[0] == pytest.approx(0.1, abs=1e-9)
+    assert difference[1] == pytest.approx(-0.1, abs=1e-9)
+    assert measure.split(vectors)["split_mv"] == pytest.approx(100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_sense_split_worst_column(order):
+    sense = [0.3] * 16
+    sense[worst_at(order, 16)] = 0.045
+    figures = measure.split(split_vectors([0.6] * 16, sense=sense))
+    assert figures["sense_split_mv"] == pytest.approx(45.0, abs=1e-6)
+    assert figures["split_mv"] == pytest.approx(600.0, abs=1e-6)
+
+
+def test_split_counts_wrong_q():
+    figures = measure.split(split_vectors([0.2] * 16, q_wrong=(3, 12)))
+    assert figures["errors"] == 2
+    assert figures["split_mv"] == pytest.approx(200.0, abs=1e-6)
 
 
 def test_split_at_rising_se():
@@ -311,11 +356,72 @@ def test_split_without_se_fails():
         measure.split(split_vectors([0.1] * 16, se_rises=False))
 
 
-def test_split_missing_vector_fails():
+@pytest.mark.parametrize("name", ["blb12", "san3", "q7"])
+def test_split_missing_vector_fails(name):
     vectors = split_vectors([0.1] * 16)
-    del vectors["blb12"]
-    with pytest.raises(rawfile.RawFileError, match="blb12"):
+    del vectors[name]
+    with pytest.raises(rawfile.RawFileError, match=name):
         measure.split(vectors)
+
+
+# ----------------------------------------------------------------------------
+# Short whole-macro runs
+# ----------------------------------------------------------------------------
+
+def short_vectors(bench, rails=(), q_wrong=()):
+    """Q follows every read 2 ns after its edge; rails are (cycle, level) pulses of VDDA."""
+    cycles = pattern.SCHEDULES[bench]
+    clk, edges, end = clock(cycles)
+    q = [Signal() for _ in range(16)]
+    vdda = Signal(VDD)
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "read":
+            for bit in range(16):
+                one = bool(cycle.expect >> bit & 1) != ((index, bit) in q_wrong)
+                if q[bit].level != VSUP * one:
+                    q[bit].ramp(edges[index] + 2 * NS, VSUP * one)
+        for cycle_index, level in rails:
+            if cycle_index == index:
+                vdda.pulse(edges[index] + 1 * NS, edges[index] + 4 * NS, level)
+    signals = {"clk": clk, "vsup": constant(VSUP), "vdda": vdda}
+    signals.update({f"q{bit}": q[bit] for bit in range(16)})
+    return sampled(signals, end)
+
+
+def read_indices(bench):
+    return [index for index, cycle in enumerate(pattern.SCHEDULES[bench]) if cycle.kind == "read"]
+
+
+@pytest.mark.parametrize("bench", ["range_change", "misuse"])
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_rail_is_the_highest_pulse(bench, order):
+    reads = read_indices(bench)
+    levels = [2.1, 1.9] if order == "first" else [1.9, 2.1]
+    figures = measure.BENCHES[bench](short_vectors(bench, rails=list(zip(reads[:2], levels))))
+    assert figures["rail_max_v"] == pytest.approx(2.1, abs=1e-9)
+    assert figures["errors"] == 0
+
+
+@pytest.mark.parametrize("bench", ["holdtime", "range_change", "misuse"])
+def test_short_runs_count_wrong_bits(bench):
+    reads = read_indices(bench)
+    wrong = {(reads[-1], 0), (reads[-1], 3), (reads[-1], 14)}
+    assert measure.BENCHES[bench](short_vectors(bench, q_wrong=wrong))["errors"] == 3
+    assert measure.BENCHES[bench](short_vectors(bench))["errors"] == 0
+
+
+@pytest.mark.parametrize("name", ["vdda", "q5"])
+def test_range_change_missing_vector_fails(name):
+    vectors = short_vectors("range_change")
+    del vectors[name]
+    with pytest.raises(rawfile.RawFileError, match=name):
+        measure.range_change(vectors)
+
+
+def test_holdtime_wrong_schedule_fails():
+    # A raw file of another bench has another number of clock edges.
+    with pytest.raises(measure.MeasureError, match="edges"):
+        measure.holdtime(short_vectors("misuse"))
 
 
 # ----------------------------------------------------------------------------
@@ -427,7 +533,7 @@ def test_command_reads_signoff_dir(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = run("split", environment=environment)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "split_mv = 100\n"
+    assert result.stdout == "split_mv = 100\nsense_split_mv = 50\nerrors = 0\n"
 
 
 def test_command_missing_file_fails(tmp_path):

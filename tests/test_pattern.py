@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import pattern  # noqa: E402
 
-TIMING = {"t0": 2e-9, "tcyc": 10e-9, "thigh": 5e-9, "tlong": 40e-9, "tlow": 5e-9}
+TIMING = {"t0": 2e-9, "tcyc": 10e-9, "thigh": 5e-9, "tlong": 40e-9, "tlow": 5e-9, "tin": 0.15e-9}
 VDD = 1.8
 LOW_RANGE = 1
 
@@ -55,14 +55,52 @@ def test_march_order():
     assert [cycle.kind for cycle in cycles[:3]] == ["reset", "reset", "idle"]
     assert cycles[-1].kind == "idle"
 
+    words = list(range(16))
+    steps = [(cycle.kind, cycle.address) for cycle in cycles[3:-1]]
+    expected = [("write", a) for a in words]
+    expected += [step for a in words for step in (("read", a), ("write", a))]
+    expected += [step for a in reversed(words) for step in (("read", a), ("write", a))]
+    expected += [("read", a) for a in words]
+    assert steps == expected
+
     writes = [(cycle.address, cycle.data) for cycle in cycles if cycle.kind == "write"]
-    reads = [cycle.address for cycle in cycles if cycle.kind == "read"]
-    words = range(16)
-    assert writes == [(a, pattern.unique_word(a)) for a in words] \
-        + [(a, pattern.checkerboard(a)) for a in words] \
-        + [(a, pattern.checkerboard(a) ^ 0xFFFF) for a in words]
-    assert reads == list(words) * 2 + list(reversed(words))
-    assert [cycle.kind for cycle in cycles[3:35]] == ["write"] * 16 + ["read"] * 16
+    assert writes[:16] == [(a, pattern.unique_word(a)) for a in words]
+    assert writes[16:32] == [(a, pattern.checkerboard(a)) for a in words]
+    assert writes[32:] == [(a, pattern.checkerboard(a) ^ 0xFFFF) for a in reversed(words)]
+
+    reads = [cycle.expect for cycle in cycles if cycle.kind == "read"]
+    assert reads[:16] == [pattern.unique_word(a) for a in words]
+    assert reads[16:32] == [pattern.checkerboard(a) for a in reversed(words)]
+    assert reads[32:] == [pattern.checkerboard(a) ^ 0xFFFF for a in words]
+
+
+def test_range_change_order():
+    cycles = pattern.SCHEDULES["range_change"]
+    changes = [(index, cycle.kind, cycle.range, cycle.supply)
+               for index, cycle in enumerate(cycles) if cycle.range is not None]
+    assert changes == [(6, "idle", 0, "vdd_normal"), (10, "idle", 1, "vdd")]
+    levels = [row["RANGE"] for row in pattern.pin_levels(cycles)]
+    assert levels[:6] == [1] * 6 and levels[6:10] == [0] * 4 and levels[10:] == [1] * 6
+    kinds = [cycle.kind for cycle in cycles]
+    assert kinds[3:6] == ["write", "write", "read"] and "read" in kinds[7:10] and "read" in kinds[11:]
+
+
+def test_range_change_only_before_idle():
+    schedule = pattern.Schedule()
+    schedule.cycles.append(pattern.Cycle("read", 1, expect=0, range=1))
+    with pytest.raises(ValueError, match="idle"):
+        pattern.pin_levels(schedule.cycles)
+
+
+def test_holdtime_toggles_every_input():
+    cycles = pattern.SCHEDULES["holdtime"]
+    table = pattern.pin_levels(cycles)
+    accesses = [index for index, cycle in enumerate(cycles) if cycle.kind in ("read", "write")]
+    first, second = table[accesses[0]], table[accesses[1]]
+    for pin in pattern.ADDRESS_PINS + pattern.DATA_PINS:
+        assert first[pin] != second[pin], pin
+    wen = [table[index]["WEN"] for index in accesses]
+    assert 0 in wen[:2] and wen[2] == 1 and wen[3] == 0
 
 
 def test_split_and_hold_order():
@@ -89,6 +127,9 @@ def test_time_expressions():
     assert edges[12].shifted(300).expression() == "{t0+12*tcyc+0.3n}"
     assert edges[0].shifted(-50).expression() == "{t0-0.05n}"
     assert end.expression() == "{t0+100*tcyc}"
+
+    edges, _ = pattern.edge_instants(pattern.SCHEDULES["holdtime"])
+    assert edges[2].plus("tin").shifted(-50).expression() == "{t0+2*tcyc+tin-0.05n}"
 
     edges, end = pattern.edge_instants(pattern.SCHEDULES["hold"])
     assert edges[7].expression() == "{t0+6*tcyc+tlong+tlow}"
@@ -155,20 +196,37 @@ def test_include_drives_the_schedule(bench):
     np.testing.assert_allclose(crossing_times(times, values, False),
                                pattern.fall_times(cycles, TIMING), rtol=0, atol=1e-15)
 
-    # Inputs around every edge
+    # Inputs around every edge, and where the bench moves RANGE
+    swept = bench in pattern.SWEPT_HOLD
+    delay = TIMING["tin"] if swept else 0.3e-9
     for edge, levels in zip(edges, pattern.pin_levels(cycles)):
         for pin, level in levels.items():
+            if level is None:
+                continue
             times, values = found[pin.lower()]
-            for offset in (-0.2e-9, 0.0, 0.24e-9):
+            for offset in (-0.2e-9, 0.0, delay - 0.06e-9):
                 assert np.interp(edge + offset, times, values) == pytest.approx(level * VDD)
-        times, values = found["range"]
-        assert np.interp(edge, times, values) == pytest.approx(LOW_RANGE * VDD)
+        if levels["RANGE"] is None:
+            times, values = found["range"]
+            assert np.interp(edge, times, values) == pytest.approx(LOW_RANGE * VDD)
 
-    # Input changes 0.3 ns after an edge
+    # Input changes at the hold delay after an edge
     for pin in pattern.PINS[2:]:
         times, values = found[pin.lower()]
         for time in crossing_times(times, values, True).tolist() + crossing_times(times, values, False).tolist():
-            assert np.min(np.abs(np.array(edges) + 0.3e-9 - time)) < 1e-15
+            assert np.min(np.abs(np.array(edges) + delay - time)) < 1e-15
+
+
+def test_supply_moves_inside_the_idle_cycle():
+    cycles = pattern.SCHEDULES["range_change"]
+    edges, _ = pattern.edge_times(cycles, TIMING)
+    points = pattern.supply_points(cycles)
+    steps = [(instant.value(TIMING), level) for instant, level in points]
+    assert [level for _, level in steps] == ["vdd", "vdd", "vdd_normal", "vdd_normal", "vdd"]
+    for index, (start, stop) in zip((6, 10), ((1, 2), (3, 4))):
+        assert edges[index] + 2e-9 == pytest.approx(steps[start][0]) and steps[stop][0] < edges[index + 1]
+    assert "Vsup vsup 0 PWL(" in pattern.stimulus_path("range_change").read_text()
+    assert "Vsup" not in pattern.stimulus_path("march").read_text()
 
 
 def test_pin_levels_of_cycles():

@@ -1,0 +1,202 @@
+sram16x16 replica: read wordline to sense enable
+* ============================================================================
+* replica.sp : replica timing against a data column
+* ============================================================================
+* RWL and one data wordline rise from copies of the row decoder's driver at
+* the same instant. split_at_se_mv is the data column's split when SE crosses
+* half supply, and se_lead_ns is how long SE follows the data column's 50 mV
+* split (negative when SE fires first).
+
+.include ../cells/replica_column.sp
+.include ../cells/se_driver.sp
+.include ../cells/bitcell.sp
+.include ../cells/precharge.sp
+.include ../cells/write_driver.sp
+.include ../cells/sense_amp.sp
+.include ../cells/output_latch.sp
+
+* ----------------------------------------------------------------------------
+* Timing and range
+* ----------------------------------------------------------------------------
+* lift is the least boost of the array rail that the macro gives in a read
+.param lift  = {low_range ? 0.2 : 0}
+.param tpch  = 1n
+.param trwl  = 2n
+.param edge  = 100p
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+Vsup  vsup  0 {vdd}
+Rsup  vsup  VDD 1
+Vrail vrail 0 {vdd + lift}
+Rrail vrail VDDA 20
+
+* ----------------------------------------------------------------------------
+* Controls, 500 ohm and 100 ps edges
+* ----------------------------------------------------------------------------
+Vread read_s 0 {vdd}
+Rread read_s READ_L 500
+Vlow  low_s  0 {low_range ? 0 : vdd}
+Rlow  low_s  LOW_N 500
+Vpch  pch_s  0 PWL(0 0 {tpch} 0 {tpch + edge} {vdd})
+Rpch  pch_s  PCHG_N 500
+Vrow  row_s  0 PWL(0 0 {trwl} 0 {trwl + edge} {vdd})
+Rrow  row_s  row_n 500
+Vdrv  drv_s  0 0
+Rdrv  drv_s  WDRV 500
+
+* ----------------------------------------------------------------------------
+* Wordline drivers, last two stages of the row decoder
+* ----------------------------------------------------------------------------
+XRBP rwl_b row_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRBN rwl_b row_n 0   0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XRDP RWL   rwl_b VDD VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
+XRDN RWL   rwl_b 0   0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+XWBP wl_b  row_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XWBN wl_b  row_n 0   0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XWDP WL    wl_b  VDD VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
+XWDN WL    wl_b  0   0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Replica path
+* ----------------------------------------------------------------------------
+Xreplica RBL RWL LOW_N PCHG_N VDDA VDD 0 replica_column
+Xse      RBL READ_L SE SEB VDD 0 se_driver
+
+* ----------------------------------------------------------------------------
+* Data column, reading a 0 from cell 0
+* ----------------------------------------------------------------------------
+Xcell0  bl blb WL VDDA 0 bitcell
+Xcell1  bl blb 0  VDDA 0 bitcell
+Xcell2  bl blb 0  VDDA 0 bitcell
+Xcell3  bl blb 0  VDDA 0 bitcell
+Xcell4  bl blb 0  VDDA 0 bitcell
+Xcell5  bl blb 0  VDDA 0 bitcell
+Xcell6  bl blb 0  VDDA 0 bitcell
+Xcell7  bl blb 0  VDDA 0 bitcell
+Xcell8  bl blb 0  VDDA 0 bitcell
+Xcell9  bl blb 0  VDDA 0 bitcell
+Xcell10 bl blb 0  VDDA 0 bitcell
+Xcell11 bl blb 0  VDDA 0 bitcell
+Xcell12 bl blb 0  VDDA 0 bitcell
+Xcell13 bl blb 0  VDDA 0 bitcell
+Xcell14 bl blb 0  VDDA 0 bitcell
+Xcell15 bl blb 0  VDDA 0 bitcell
+Xpre    bl blb PCHG_N VDD precharge
+Xwrite  0 bl blb 0 VDD WDRV VDD 0 write_driver
+Xsa0    bl blb SE sap0 san0 VDD 0 sense_amp
+Xol0    sap0 san0 SEB q0 VDD 0 output_latch
+Cbl     bl  0 10f
+Cblb    blb 0 10f
+Cq0     q0  0 10f
+.ic v(Xcell0.q)=0 v(Xcell0.qb)={vdd + lift}
+
+* rest of the data row, bitlines held at the precharge level
+Xrow1  VDD VDD WL VDDA 0 bitcell
+Xrow2  VDD VDD WL VDDA 0 bitcell
+Xrow3  VDD VDD WL VDDA 0 bitcell
+Xrow4  VDD VDD WL VDDA 0 bitcell
+Xrow5  VDD VDD WL VDDA 0 bitcell
+Xrow6  VDD VDD WL VDDA 0 bitcell
+Xrow7  VDD VDD WL VDDA 0 bitcell
+Xrow8  VDD VDD WL VDDA 0 bitcell
+Xrow9  VDD VDD WL VDDA 0 bitcell
+Xrow10 VDD VDD WL VDDA 0 bitcell
+Xrow11 VDD VDD WL VDDA 0 bitcell
+Xrow12 VDD VDD WL VDDA 0 bitcell
+Xrow13 VDD VDD WL VDDA 0 bitcell
+Xrow14 VDD VDD WL VDDA 0 bitcell
+Xrow15 VDD VDD WL VDDA 0 bitcell
+Cwl    WL 0 13f
+
+* ----------------------------------------------------------------------------
+* Sense-enable load of the other fifteen columns
+* ----------------------------------------------------------------------------
+* Their bitlines sit near the precharge level with a 100 mV split, so every
+* sense amplifier resolves the same way when SE fires.
+Vsbl  sbl_s  0 {vdd}
+Rsbl  sbl_s  sbl  500
+Vsblb sblb_s 0 {vdd - 0.1}
+Rsblb sblb_s sblb 500
+Xsa1  sbl sblb SE sap1  san1  VDD 0 sense_amp
+Xsa2  sbl sblb SE sap2  san2  VDD 0 sense_amp
+Xsa3  sbl sblb SE sap3  san3  VDD 0 sense_amp
+Xsa4  sbl sblb SE sap4  san4  VDD 0 sense_amp
+Xsa5  sbl sblb SE sap5  san5  VDD 0 sense_amp
+Xsa6  sbl sblb SE sap6  san6  VDD 0 sense_amp
+Xsa7  sbl sblb SE sap7  san7  VDD 0 sense_amp
+Xsa8  sbl sblb SE sap8  san8  VDD 0 sense_amp
+Xsa9  sbl sblb SE sap9  san9  VDD 0 sense_amp
+Xsa10 sbl sblb SE sap10 san10 VDD 0 sense_amp
+Xsa11 sbl sblb SE sap11 san11 VDD 0 sense_amp
+Xsa12 sbl sblb SE sap12 san12 VDD 0 sense_amp
+Xsa13 sbl sblb SE sap13 san13 VDD 0 sense_amp
+Xsa14 sbl sblb SE sap14 san14 VDD 0 sense_amp
+Xsa15 sbl sblb SE sap15 san15 VDD 0 sense_amp
+Xol1  sap1  san1  SEB q1  VDD 0 output_latch
+Xol2  sap2  san2  SEB q2  VDD 0 output_latch
+Xol3  sap3  san3  SEB q3  VDD 0 output_latch
+Xol4  sap4  san4  SEB q4  VDD 0 output_latch
+Xol5  sap5  san5  SEB q5  VDD 0 output_latch
+Xol6  sap6  san6  SEB q6  VDD 0 output_latch
+Xol7  sap7  san7  SEB q7  VDD 0 output_latch
+Xol8  sap8  san8  SEB q8  VDD 0 output_latch
+Xol9  sap9  san9  SEB q9  VDD 0 output_latch
+Xol10 sap10 san10 SEB q10 VDD 0 output_latch
+Xol11 sap11 san11 SEB q11 VDD 0 output_latch
+Xol12 sap12 san12 SEB q12 VDD 0 output_latch
+Xol13 sap13 san13 SEB q13 VDD 0 output_latch
+Xol14 sap14 san14 SEB q14 VDD 0 output_latch
+Xol15 sap15 san15 SEB q15 VDD 0 output_latch
+
+* SE and SEB wires across the sixteen columns
+Cse  SE  0 12f
+Cseb SEB 0 12f
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+.options klu
+.tran 5p 8n
+
+.control
+set num_threads=1
+save RWL WL RBL SE SEB VDD bl blb
+run
+
+let half  = v(VDD)[0] / 2
+let low   = v(VDD)[0] * 0.1
+let high  = v(VDD)[0] * 0.9
+let split = v(blb) - v(bl)
+
+meas tran rwl_to_se_s  TRIG v(RWL) VAL=$&half RISE=1 TARG v(SE)  VAL=$&half RISE=1
+meas tran rwl_to_rbl_s TRIG v(RWL) VAL=$&half RISE=1 TARG v(RBL) VAL=$&half FALL=1
+meas tran rbl_to_se_s  TRIG v(RBL) VAL=$&half FALL=1 TARG v(SE)  VAL=$&half RISE=1
+meas tran se_rise_s    TRIG v(SE)  VAL=$&low  RISE=1 TARG v(SE)  VAL=$&high RISE=1
+meas tran se_to_seb_s  TRIG v(SE)  VAL=$&half RISE=1 TARG v(SEB) VAL=$&half FALL=1
+meas tran wl_to_50mv_s TRIG v(WL)  VAL=$&half RISE=1 TARG split  VAL=0.05   RISE=1
+meas tran t_50mv       WHEN split=0.05 RISE=1
+meas tran t_se         WHEN v(SE)=$&half RISE=1
+meas tran split_at_se  FIND split  WHEN v(SE)=$&half RISE=1
+
+let rwl_to_se_ns   = rwl_to_se_s * 1e9
+let rwl_to_rbl_ns  = rwl_to_rbl_s * 1e9
+let rbl_to_se_ns   = rbl_to_se_s * 1e9
+let se_rise_ns     = se_rise_s * 1e9
+let se_to_seb_ns   = se_to_seb_s * 1e9
+let wl_to_50mv_ns  = wl_to_50mv_s * 1e9
+let se_lead_ns     = (t_se - t_50mv) * 1e9
+let split_at_se_mv = split_at_se * 1e3
+echo "rwl_to_se_ns = $&rwl_to_se_ns"
+echo "rwl_to_rbl_ns = $&rwl_to_rbl_ns"
+echo "rbl_to_se_ns = $&rbl_to_se_ns"
+echo "se_rise_ns = $&se_rise_ns"
+echo "se_to_seb_ns = $&se_to_seb_ns"
+echo "wl_to_50mv_ns = $&wl_to_50mv_ns"
+echo "se_lead_ns = $&se_lead_ns"
+echo "split_at_se_mv = $&split_at_se_mv"
+.endc
+
+.end
