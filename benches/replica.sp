@@ -5,7 +5,8 @@ sram16x16 replica: read wordline to sense enable
 * RWL and one data wordline rise from copies of the row decoder's driver at
 * the same instant. split_at_se_mv is the data column's split when SE crosses
 * half supply, and se_lead_ns is how long SE follows the data column's 50 mV
-* split (negative when SE fires first).
+* split (negative when SE fires first). low_n_v is LOW_N as RWL crosses half
+* supply.
 
 .include ../cells/replica_column.sp
 .include ../cells/se_driver.sp
@@ -22,6 +23,7 @@ sram16x16 replica: read wordline to sense enable
 .param lift  = {low_range ? 0.2 : 0}
 .param tpch  = 1n
 .param trwl  = 2n
+.param tlow  = 0.5n
 .param edge  = 100p
 
 * ----------------------------------------------------------------------------
@@ -37,14 +39,22 @@ Rrail vrail VDDA 20
 * ----------------------------------------------------------------------------
 Vread read_s 0 {vdd}
 Rread read_s READ_L 500
-Vlow  low_s  0 {low_range ? 0 : vdd}
-Rlow  low_s  LOW_N 500
+Vlow  low_s  0 PWL(0 {vdd} {tlow} {vdd} {tlow + edge} {low_range ? vdd : 0})
+Rlow  low_s  low_latch 500
 Vpch  pch_s  0 PWL(0 0 {tpch} 0 {tpch + edge} {vdd})
 Rpch  pch_s  PCHG_N 500
 Vrow  row_s  0 PWL(0 0 {trwl} 0 {trwl + edge} {vdd})
 Rrow  row_s  row_n 500
 Vdrv  drv_s  0 0
 Rdrv  drv_s  WDRV 500
+
+* ----------------------------------------------------------------------------
+* LOW_N driver, sized as the control block's
+* ----------------------------------------------------------------------------
+* Every run starts in the low range and changes to its own range before the
+* precharge ends, so a normal-range read follows a low-to-normal change.
+XLAN LOW_N low_latch 0   0   sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLAP LOW_N low_latch VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Wordline drivers, last two stages of the row decoder
@@ -58,6 +68,10 @@ XWBP wl_b  row_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 XWBN wl_b  row_n 0   0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XWDP WL    wl_b  VDD VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
 XWDN WL    wl_b  0   0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* wordline wires across the row
+Crwl RWL 0 13f
+Cwl  WL  0 13f
 
 * ----------------------------------------------------------------------------
 * Replica path
@@ -109,7 +123,6 @@ Xrow12 VDD VDD WL VDDA 0 bitcell
 Xrow13 VDD VDD WL VDDA 0 bitcell
 Xrow14 VDD VDD WL VDDA 0 bitcell
 Xrow15 VDD VDD WL VDDA 0 bitcell
-Cwl    WL 0 13f
 
 * ----------------------------------------------------------------------------
 * Sense-enable load of the other fifteen columns
@@ -151,8 +164,10 @@ Xol13 sap13 san13 SEB q13 VDD 0 output_latch
 Xol14 sap14 san14 SEB q14 VDD 0 output_latch
 Xol15 sap15 san15 SEB q15 VDD 0 output_latch
 
-* SE and SEB wires across the sixteen columns
-Cse  SE  0 12f
+* SE and SEB wires across the sixteen columns. The sense amplifiers here are
+* schematics, so Cse stands for the SE wiring that each drawn one holds in its
+* extraction (2.4 fF a column).
+Cse  SE  0 39f
 Cseb SEB 0 12f
 
 * ----------------------------------------------------------------------------
@@ -163,7 +178,7 @@ Cseb SEB 0 12f
 
 .control
 set num_threads=1
-save RWL WL RBL SE SEB VDD bl blb
+save RWL WL RBL SE SEB VDD LOW_N bl blb
 run
 
 let half  = v(VDD)[0] / 2
@@ -180,6 +195,7 @@ meas tran wl_to_50mv_s TRIG v(WL)  VAL=$&half RISE=1 TARG split  VAL=0.05   RISE
 meas tran t_50mv       WHEN split=0.05 RISE=1
 meas tran t_se         WHEN v(SE)=$&half RISE=1
 meas tran split_at_se  FIND split  WHEN v(SE)=$&half RISE=1
+meas tran low_n_v      FIND v(LOW_N) WHEN v(RWL)=$&half RISE=1
 
 let rwl_to_se_ns   = rwl_to_se_s * 1e9
 let rwl_to_rbl_ns  = rwl_to_rbl_s * 1e9

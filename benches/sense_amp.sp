@@ -23,10 +23,15 @@ sram16x16 sense_amp: input offset and resolve time in one column
 .param blb_drop = {max(-split, 0)}
 
 * ----------------------------------------------------------------------------
-* Supply
+* Supplies
 * ----------------------------------------------------------------------------
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
+* In the low range the array rail of the column sits at the least read lift.
+.param lift = {low_range ? 0.2 : 0}
+
+Vsup  vsup  0 {vdd}
+Rsup  vsup  vdd 1
+Vrail vrail 0 {vdd + lift}
+Rrail vrail vdda 20
 
 * ----------------------------------------------------------------------------
 * Bitlines behind 500 ohm
@@ -52,7 +57,7 @@ Ridle idle_src idle 500
 * Column around the device under test
 * ----------------------------------------------------------------------------
 * Precharge is off (PCHG_N high), the write latch is closed and WDRV is low.
-Xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q bl blb idle 0 idle 0 se seb vdd vdd 0 column
+Xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q bl blb idle 0 idle 0 se seb vdda vdd 0 column
 Cq   q 0 10f
 
 * ----------------------------------------------------------------------------
@@ -65,11 +70,12 @@ Cq   q 0 10f
 set num_threads=1
 save vsup se xcol.sap xcol.san
 
-* bisection on the split, 0.1 mV after 11 steps
-let low  = -0.1
-let high = 0.1
+* bisection on the split, 0.07 mV after 13 steps
+let window = 0.3
+let low  = -window
+let high = window
 let step = 0
-while step < 11
+while step < 13
   let middle = (low + high) / 2
   alterparam split = $&middle
   reset
@@ -87,6 +93,14 @@ while step < 11
 end
 let offset = (low + high) / 2
 let offset_mv = offset * 1e3
+
+* An offset past the window would print as the window's edge, so the
+* figure is withheld and the run fails.
+let outside = abs(offset) gt window - 1e-3
+if outside
+  echo "Error: sense_amp offset outside +-$&window V"
+  quit 1
+end
 
 * 50 mV of overdrive each way, slower side kept; a latch that does not
 * flip fails its measure and voids the run

@@ -2,12 +2,14 @@
 * replica_column.sp : replica bitline, cells and RBL precharge
 * ============================================================================
 * Sixteen 6T cells as drawn, at the bitcell's sizes. Cells 1 and 2 have qb tied
-* to VDDA and always discharge RBL. Cells 3 and 4 have qb on LOW_N, so they
-* discharge only in the normal range and hold q high in the low range. Each
-* ties BLB to its own qb, so no cell passes current on the BLB side. The other
-* twelve have their wordline and BLB on VSS, so RBL carries the junctions of
-* sixteen cells as a data bitline does. RWL meets eight pass gates here and 24
-* load gates, the 32 of a data wordline.
+* to VDDA and always discharge RBL. Cells 3 and 4 have the qb strap to the left
+* gates cut and LOW_N on those gates instead, so they discharge only in the
+* normal range and hold q high in the low range. LOW_N meets gates only, because
+* a cell inverter on LOW_N would latch it against the control block's driver.
+* Each cell ties BLB to its own qb, so no cell passes current on the BLB side.
+* The other twelve have their wordline and BLB on VSS, so RBL carries the
+* junctions of sixteen cells as a data bitline does. RWL meets eight pass gates
+* here and 24 load gates, the 32 of a data wordline.
 
 .subckt replica_column RBL RWL LOW_N PCHG_N VDDA VDD VSS
 
@@ -34,20 +36,20 @@ XPGR2   VDDA  RWL   VDDA VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as
 * Normal range only
 * ----------------------------------------------------------------------------
 * cell 3
-XPDL3   q3    LOW_N VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ bitcell pull-down, off in the low range
-XPDR3   LOW_N q3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ same
+XPDL3   q3    LOW_N VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ bitcell pull-down, gate on LOW_N, off in the low range
+XPDR3   qb3   q3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ bitcell pull-down, qb3 drives no gate
 XPUL3   q3    LOW_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell pull-up, holds q high in the low range
-XPUR3   LOW_N q3    VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XPGL3   RBL   RWL   q3   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ same
-XPGR3   LOW_N RWL   LOW_N VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ bitcell pass gate, BLB side on LOW_N so it carries no current
+XPUR3   qb3   q3    VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell pull-up
+XPGL3   RBL   RWL   q3   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ bitcell pass gate, discharges RBL in the normal range
+XPGR3   qb3   RWL   qb3  VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ bitcell pass gate, BLB side on qb3 so it carries no current
 
 * cell 4
 XPDL4   q4    LOW_N VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ same
-XPDR4   LOW_N q4    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ same
+XPDR4   qb4   q4    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ same
 XPUL4   q4    LOW_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
-XPUR4   LOW_N q4    VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XPUR4   qb4   q4    VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 XPGL4   RBL   RWL   q4   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ same
-XPGR4   LOW_N RWL   LOW_N VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ same
+XPGR4   qb4   RWL   qb4  VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ bitcell pass gate, BLB side on qb4 so it carries no current
 
 * ----------------------------------------------------------------------------
 * Idle cells

@@ -39,6 +39,7 @@ RIGHT_PAD = 2.90     # q onto the right gate
 
 # replica column tracks on metal 2
 RWL_X  = 1.50
+LOW_X  = 2.02
 VSS_X  = 2.50
 VDDA_X = 3.30
 
@@ -77,7 +78,8 @@ def port2(sheet, text, x, y0, y1, width=TRACK):
 # ----------------------------------------------------------------------------
 # Bitcell
 # ----------------------------------------------------------------------------
-def draw_bitcell(layout, name="bitcell", ports=True):
+def draw_bitcell(layout, name="bitcell", ports=True, strap=True):
+    """strap=False leaves the left gate off qb, for a gate driven from outside."""
     sheet = Sheet(layout, name)
     box = sheet.box
     top = HEIGHT
@@ -135,7 +137,8 @@ def draw_bitcell(layout, name="bitcell", ports=True):
     box("li", Q_C - CUT / 2, Q_Y - CUT / 2, RIGHT_PAD, Q_Y + CUT / 2)
     box("poly", LEFT_PAD, QB_Y - 0.10, PD_G + 0.075, QB_Y + 0.10)
     sheet.poly_contact(LEFT_PAD, QB_Y, across=True)
-    box("li", LEFT_PAD, QB_Y - CUT / 2, mirror_x(Q_C) + CUT / 2, QB_Y + CUT / 2)
+    if strap:
+        box("li", LEFT_PAD, QB_Y - CUT / 2, mirror_x(Q_C) + CUT / 2, QB_Y + CUT / 2)
 
     if ports:
         sheet.port("met1", "VSS", 0.1, 0.05, 0.6, RAIL - 0.05)
@@ -182,7 +185,8 @@ def draw_load_pair(sheet, top):
     return tap[0], bar
 
 
-def draw_replica_column(layout, bitcell):
+def draw_replica_column(layout, bitcell, gated):
+    """gated is the bitcell without its qb strap, for cells 3 and 4."""
     sheet = Sheet(layout, "replica_column")
     box = sheet.box
     count = 16
@@ -194,7 +198,8 @@ def draw_replica_column(layout, bitcell):
             trans = db.DCplxTrans(1, 0, False, 0, index * HEIGHT)
         else:
             trans = db.DCplxTrans(1, 0, True, 0, (index + 1) * HEIGHT)
-        sheet.cell.insert(db.DCellInstArray(bitcell.cell_index(), trans))
+        cell = gated if index in (2, 3) else bitcell
+        sheet.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def cell_y(index, y):
         return index * HEIGHT + y if index % 2 == 0 else (index + 1) * HEIGHT - y
@@ -238,14 +243,17 @@ def draw_replica_column(layout, bitcell):
     box("met2", BLB_X - TRACK / 2, cell_y(0, pad) - 0.16, BLB_X + TRACK / 2, cell_y(1, pad) + 0.16)
     via(sheet, BLB_X, HEIGHT)
 
-    # cells 3 and 4 hold qb on LOW_N, BLB with it
+    # cells 3 and 4 take LOW_N on the left gate and tie BLB to their own qb
     for index in (2, 3):
         y = cell_y(index, TIE_Y)
         sheet.mcon(mirror_x(Q_C), y)
         box("met1", mirror_x(Q_C) - 0.145, y - 0.145, BLB_X + 0.16, y + 0.145)
         via(sheet, BLB_X, y)
-    box("met2", BLB_X - TRACK / 2, cell_y(2, pad) - 0.16, BLB_X + TRACK / 2, cell_y(3, pad) + 0.16)
-    port2(sheet, "LOW_N", BLB_X, cell_y(2, TIE_Y) + 0.3, cell_y(2, TIE_Y) + 0.9)
+        box("met2", BLB_X - TRACK / 2, cell_y(index, pad), BLB_X + TRACK / 2, y)
+        metal_pad(sheet, LEFT_PAD, cell_y(index, QB_Y))
+        via(sheet, LOW_X, cell_y(index, QB_Y))
+    box("met2", LOW_X - TRACK / 2, cell_y(2, QB_Y) - 0.16, LOW_X + TRACK / 2, cell_y(3, QB_Y) + 0.16)
+    port2(sheet, "LOW_N", LOW_X, cell_y(2, QB_Y) + 0.3, cell_y(2, QB_Y) + 0.9)
 
     # idle cells: BLB on VSS
     box("met2", BLB_X - TRACK / 2, cell_y(4, pad) - 0.16, BLB_X + TRACK / 2, top)
@@ -430,7 +438,8 @@ def draw_all(out_dir):
     layout.write(str(out / "bitcell.gds"))
 
     layout = tech.new_layout()
-    draw_replica_column(layout, draw_bitcell(layout, ports=False))
+    draw_replica_column(layout, draw_bitcell(layout, ports=False),
+                        draw_bitcell(layout, "bitcell_gated", ports=False, strap=False))
     layout.write(str(out / "replica_column.gds"))
 
     layout = tech.new_layout()

@@ -26,23 +26,31 @@ PS = 1e-12
 # Waveforms of the schedule
 # ----------------------------------------------------------------------------
 
-def cycles_vectors(gap=lambda access: 80 * PS, bump=None, stuck=None, drop=None):
+def cycles_vectors(gap=lambda access: 80 * PS, bumps=(), stuck=None, drop=None):
     """PCHG_N rises 0.4 ns after each access edge and the wordline gap(access)
-    later; bump = (access, name, level) lifts one bitline in that access."""
+    later. Each bump (cycle, name, level) lifts one bitline late in that cycle
+    of the schedule, or 1 ns before the first edge when cycle is None."""
     clk, edges, end = clock(SCHEDULE)
     pchg_n = Signal()
     q = [Signal() for _ in range(16)]
     wl = [Signal() for _ in range(16)]
     bitlines = {f"{side}{bit}": Signal(VSUP) for side in ("bl", "blb") for bit in range(16)}
 
-    for access, index in enumerate(ACCESSES):
-        cycle, edge = SCHEDULE[index], edges[index]
-        release = edge + 0.4 * NS
-        rise = release + gap(access)
-        pchg_n.pulse(release, edge + 4 * NS, VSUP)
-        wl[cycle.address].pulse(rise, edge + 3 * NS, VSUP)
-        if bump is not None and bump[0] == access:
-            bitlines[bump[1]].pulse(edge + 3.5 * NS, edge + 3.8 * NS, bump[2])
+    for cycle_index, name, level in bumps:
+        if cycle_index is None:
+            bitlines[name].pulse(edges[0] - 1.2 * NS, edges[0] - 0.9 * NS, level)
+
+    access = 0
+    for index, (cycle, edge) in enumerate(zip(SCHEDULE, edges)):
+        if cycle.kind in ("read", "write"):
+            release = edge + 0.4 * NS
+            rise = release + gap(access)
+            pchg_n.pulse(release, edge + 4 * NS, VSUP)
+            wl[cycle.address].pulse(rise, edge + 3 * NS, VSUP)
+            access += 1
+        for cycle_index, name, level in bumps:
+            if cycle_index == index:
+                bitlines[name].pulse(edge + 3.5 * NS, edge + 3.8 * NS, level)
         if cycle.kind == "read":
             for bit in range(16):
                 target = VSUP * (cycle.expect >> bit & 1)
@@ -95,9 +103,29 @@ def test_wordline_ahead_of_precharge_is_negative():
 @pytest.mark.parametrize("order", ["first", "last"])
 @pytest.mark.parametrize("name", ["bl0", "blb15"])
 def test_bitline_max_is_the_highest(order, name):
-    worst = worst_at(order, len(ACCESSES))
-    figures = cycles.cycles(cycles_vectors(bump=(worst, name, VSUP + 0.27)))
+    worst = ACCESSES[worst_at(order, len(ACCESSES))]
+    figures = cycles.cycles(cycles_vectors(bumps=[(worst, name, VSUP + 0.27)]))
     assert figures["bitline_max_v"] == pytest.approx(VSUP + 0.27, abs=1e-9)
+
+
+def test_bitline_max_counts_idle_cycles():
+    # Precharge turn-off lifts the bitlines in every cycle, access or not.
+    idle = [index for index, cycle in enumerate(SCHEDULE) if cycle.kind not in ("read", "write")]
+    for index in (idle[0], idle[-1]):
+        figures = cycles.cycles(cycles_vectors(bumps=[(index, "blb3", VSUP + 0.09)]))
+        assert figures["bitline_max_v"] == pytest.approx(VSUP + 0.09, abs=1e-9)
+
+
+def test_bitline_max_ignores_the_start_before_the_first_edge():
+    figures = cycles.cycles(cycles_vectors(bumps=[(None, "bl7", VSUP + 0.5)]))
+    assert figures["bitline_max_v"] == pytest.approx(VSUP, abs=1e-9)
+
+
+def test_bitline_max_takes_the_higher_of_two_bumps():
+    first, last = ACCESSES[0], ACCESSES[-1]
+    for low, high in ((first, last), (last, first)):
+        vectors = cycles_vectors(bumps=[(low, "bl2", VSUP + 0.04), (high, "blb9", VSUP + 0.07)])
+        assert cycles.cycles(vectors)["bitline_max_v"] == pytest.approx(VSUP + 0.07, abs=1e-9)
 
 
 def test_stuck_bit_counts_every_read():
@@ -153,6 +181,12 @@ def test_command_fails_on_a_missing_file(tmp_path):
 
 def test_command_fails_on_a_missing_vector(tmp_path):
     path = write_raw(tmp_path / "cycles.raw", cycles_vectors(drop="pchg_n"))
+    assert cycles.main([str(path)]) == 1
+
+
+def test_command_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "cycles.raw"
+    path.write_bytes(b"Title: cycles\nNo. Variables: many\n")
     assert cycles.main([str(path)]) == 1
 
 

@@ -71,7 +71,6 @@ def array():
 
 * replica
 Xreplica RBL RWL LOW_N PCHG_N VDDA VDD VSS replica_column
-Crbl RBL VSS {BITLINE_FF}f
 
 * wordline wires
 {wires}
@@ -79,9 +78,9 @@ Crwl RWL VSS {WORDLINE_FF}f
 Cdwl DWL VSS {WORDLINE_FF}f
 
 * control lines across the columns
-Cse    SE     VSS {ACROSS_FF}f
+* RBL, SE and PCHG_N get no estimate here, because the drawn replica column,
+* sense amplifiers and precharge hold those wires in their extraction.
 Cseb   SEB    VSS {ACROSS_FF}f
-Cpchg  PCHG_N VSS {ACROSS_FF}f
 Cwdrv  WDRV   VSS {ACROSS_FF}f
 Copen  OPEN   VSS {LATCH_ENABLE_FF}f
 Copenn OPEN_N VSS {LATCH_ENABLE_FF}f
