@@ -88,7 +88,10 @@ check: rtl layout generated-check test
 crossings: rtl layout
 	status=0; for config in $(CROSSINGS); do \
 	  $(PYTHON) crossings/run.py $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) crossings/report.py doc/crossings_record.md \
+	  $(patsubst crossings/%.toml,build/crossings/%.txt,$(CROSSINGS)) || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

@@ -84,7 +84,6 @@ Xrow15 vdd vdd 0 vdda 0 cell_row
 
 * replica column in the low range, precharging RBL
 Xreplica rbl 0 0 0 vdda vdd 0 replica_column
-Crbl     rbl 0 10f
 
 * wire and n-well, as in the array level
 Crail  vdda 0 140f

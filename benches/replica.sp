@@ -166,8 +166,8 @@ Xol15 sap15 san15 SEB q15 VDD 0 output_latch
 
 * SE and SEB wires across the sixteen columns. The sense amplifiers here are
 * schematics, so Cse stands for the SE wiring that each drawn one holds in its
-* extraction (2.4 fF a column).
-Cse  SE  0 39f
+* extraction (2.53 fF a column).
+Cse  SE  0 40f
 Cseb SEB 0 12f
 
 * ----------------------------------------------------------------------------

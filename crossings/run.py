@@ -23,20 +23,26 @@ CASES = (
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: run.py crossings/NAME.toml", file=sys.stderr)
+    if len(argv) < 1:
+        print("usage: run.py crossings/NAME.toml [BENCH ...]", file=sys.stderr)
         return 2
     config = Path(argv[0])
     benches = [bench["name"] for bench in tomllib.loads(config.read_text()).get("bench", [])]
     if not benches:
         print(f"run.py: {config} has no [[bench]]", file=sys.stderr)
         return 1
+    unknown = [name for name in argv[1:] if name not in benches]
+    if unknown:
+        print(f"run.py: {config} has no bench {' '.join(unknown)}", file=sys.stderr)
+        return 2
+    chosen = argv[1:] or benches
 
     status = 0
-    summary = Path("build/crossings") / f"{config.stem}.txt"
+    suffix = "" if not argv[1:] else "_" + "_".join(chosen)
+    summary = Path("build/crossings") / f"{config.stem}{suffix}.txt"
     summary.parent.mkdir(parents=True, exist_ok=True)
     with summary.open("w") as out:
-        for bench in benches:
+        for bench in chosen:
             for corner, *settings in CASES:
                 folder = f"build/crossings/{config.stem}/{bench}_{corner}_{'_'.join(settings)}"
                 command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", folder]

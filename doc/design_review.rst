@@ -151,14 +151,18 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - medium
      - The split deck prints the signed sense-node split (SAP - SAN as SE rises) beside
        split_mv.
-     - sense_split (at least 90 mV, six offset sigmas, over 50 samples at ss, 1.40 V)
+     - sense_split (at least 90 mV, six offset sigmas, over 50 samples at ss, 1.40 V);
+       offset_sigma of the drawn sense amplifier (at most 15 mV, 50 samples at fs, 1.80 V)
    * - 21
      - At fs, -40 C, 1.98 V the bitlines overshoot to 2.07 V, coupled from PCHG_N and the
        wordline, and PCHG_N crosses 50% only 77 to 84 ps before the wordline rises.
      - low
-     - Measured on the short cycles bench at every corner (bitline_max_v and pchg_to_wl_ps),
-       with the results in the design notes.
-     - cycles rows (errors, bitline_max_v)
+     - Measured on the cycles bench (bitline_max_v and pchg_to_wl_ps). The rise is the PCHG_N
+       turn-off coupling through the precharge pfets, 2.07 V at fs, 1.98 V even in idle cycles,
+       and the gap is at least 59 ps with every bit read correctly. Three mends of the
+       precharge and control left the bitline 40 to 60 mV above VDD, so the row stays open
+       with its best figure (design notes, section 9).
+     - cycles_errors (0 bits at fs, -40 C, 1.98 V); bitline_max (open)
    * - 22
      - Every bench changed its inputs exactly at the stated 0.3 ns hold time, and READ and
        WRITE reach the control latches without a register, so the hold margin was unknown.

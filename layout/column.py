@@ -128,11 +128,18 @@ def draw_sense_amp(layout):
     box = sheet.box
     c = CENTRE
 
+    # device sizes, as in the schematic
+    pair_w    = 1.00
+    pair_l    = 0.30
+    tail_w    = 0.42
+    iso_w     = 0.50
+
     # y levels
     se_line   = (0.93, 1.22)
-    tail_y    = 1.40          # tail pair, two fingers of 1.0
+    tail_y    = 1.40
     strap_y   = 1.90
-    pair_y    = 3.20          # input pair, fingers of 1.0/0.5
+    pair_top  = 4.20
+    pair_y    = pair_top - pair_w
     sap_y     = 4.50          # SAP track and the contacts of the inner gates
     san_y     = 4.87          # SAN track and the contacts of the outer gates
     well_y    = 4.70
@@ -163,11 +170,11 @@ def draw_sense_amp(layout):
     sheet.port("met1", "VSS", 0.1, 0.05, 0.6, 0.43)
 
     # tail pair on SE
-    sheet.diffusion_row([c - 0.85, c, c + 0.85], tail_y, 1.0)
+    sheet.diffusion_row([c - 0.85, c, c + 0.85], tail_y, tail_w)
     box("li", c - CUT / 2, 0.155, c + CUT / 2, tail_y + 0.4)
     for side in sides:
         x = c + side * 0.425
-        sheet.gate(x, 0.15, 0.94, tail_y + 1.0 + 0.13)
+        sheet.gate(x, 0.15, 0.94, tail_y + tail_w + 0.13)
         sheet.poly_contact(x, 1.075)
         sheet.mcon(x, 1.075)
     box("met1", 0, se_line[0], PITCH, se_line[1])
@@ -181,20 +188,20 @@ def draw_sense_amp(layout):
     # tail up to the shared columns of the pair
     for side in sides:
         near, far = sorted((c + side * 0.85, c + side * shared_x))
-        box("li", near - CUT / 2, strap_y - 0.1, far + CUT / 2, tail_y + 1.1)
-        box("li", c + side * shared_x - CUT / 2, strap_y - 0.1, c + side * shared_x + CUT / 2, pair_y + 0.5)
+        box("li", near - CUT / 2, tail_y + 0.1, far + CUT / 2, max(tail_y + tail_w, strap_y) + 0.2)
+        box("li", c + side * shared_x - CUT / 2, strap_y - 0.1, c + side * shared_x + CUT / 2, pair_y + pair_w / 2)
 
     # input pair and pull-ups, one island of each a side
     for side in sides:
         columns = sorted(c + side * x for x in (san_x, shared_x, sap_x))
-        sheet.diffusion_row(columns, pair_y, 1.0)
+        sheet.diffusion_row(columns, pair_y, pair_w)
         sheet.diffusion_row(columns, latch_y, 0.5)
 
-    # gates run from the pair to the pull-ups, 0.5 long below and 0.3 above
+    # gates run from the pair to the pull-ups, longer below
     neck = latch_y - 0.12
     for side in sides:
         for x in (inner_x, outer_x):
-            sheet.gate(c + side * x, 0.5, pair_y - 0.13, neck)
+            sheet.gate(c + side * x, pair_l, pair_y - 0.13, neck)
             sheet.gate(c + side * x, 0.3, neck, latch_y + 0.5 + 0.13)
         sheet.poly_contact(c + side * inner_x, sap_y)
         sheet.poly_contact(c + side * outer_x, san_y)
@@ -229,10 +236,11 @@ def draw_sense_amp(layout):
         box("met1", x - 0.115, drop_y - 0.145, x + 0.115, top - RAIL + 0.01)
 
     # isolation devices, BL side left and BLB side right
-    for x0 in (0.35, PITCH - 1.35):
-        box("diff", x0, iso_y[0], x0 + 1.0, iso_y[1])
-        sheet.contact_row(x0, x0 + 1.0, iso_drain)
-        sheet.contact_row(x0, x0 + 1.0, iso_src)
+    for x0 in (0.35, PITCH - 0.35 - iso_w):
+        box("diff", x0, iso_y[0], x0 + iso_w, iso_y[1])
+        for y in (iso_drain, iso_src):
+            sheet.contact_row(x0, x0 + iso_w, y)
+            box("li", x0 + 0.075, y - CUT / 2, x0 + iso_w - 0.075, y + CUT / 2)
     box("poly", 0.22, se_gate[0], PITCH - 0.22, se_gate[1])
     sheet.poly_contact(c, 6.925)
     sheet.mcon(c, 6.925)

@@ -377,44 +377,45 @@ def draw_se_driver(layout):
     box("met1", 2.37 - 0.115, high - 0.145, 2.37 + 0.115, p_y + 0.75 + 0.145)
     box("met1", 2.37 - 0.115, high - 0.145, 3.45 + 0.145, high + 0.145)
 
-    # SE driver, two nfet fingers of 3.0 and eight pfet fingers of 2.0
+    # SE driver, two nfet fingers of 1.5 and four pfet fingers of 1.5
     pitch = 0.48
-    contacts = [3.45 + pitch * index for index in range(9)]
+    pull = 1.5
+    contacts = [3.45 + pitch * index for index in range(5)]
     gates = [x + pitch / 2 for x in contacts[:-1]]
-    nfet(contacts[:3], 3.0)
-    pfet(contacts, 2.0)
+    nfet(contacts[:3], 1.5)
+    pfet(contacts, pull)
     for index, x in enumerate(contacts):
         if index % 2 == 0:
-            source(x, 2.0, "p")
+            source(x, pull, "p")
             if index <= 2:
-                source(x, 3.0, "n")
+                source(x, 1.5, "n")
         else:
-            drain(x, 2.0, "p")
-            sheet.mcon(x, p_y + 1.6)
-    drain(contacts[1], 3.0, "n")
+            drain(x, pull, "p")
+            sheet.mcon(x, p_y + 1.0)
+    drain(contacts[1], 1.5, "n")
     for index, x in enumerate(gates):
-        sheet.gate(x, 0.15, (n_y - 0.13) if index < 2 else high, p_y + 2.0 + 0.13)
+        sheet.gate(x, 0.15, (n_y - 0.13) if index < 2 else high, p_y + pull + 0.13)
     box("poly", 3.45 - 0.165, high - 0.135, gates[-1] + 0.075, high + 0.135)
     sheet.poly_contact(3.45, high, across=True)
     sheet.mcon(3.45, high)
 
     # SE: nfet drain, pfet drains and the SEB driver's gates
     se_x = contacts[1]
-    sheet.mcon(se_x, 3.6)
-    box("met1", se_x - 0.115, 3.6 - 0.145, se_x + 0.115, p_y + 1.6 + 0.145)
-    box("met1", se_x - 0.115, p_y + 1.6 - 0.145, contacts[7] + 0.115, p_y + 1.6 + 0.145)
+    sheet.mcon(se_x, 2.0)
+    box("met1", se_x - 0.115, 2.0 - 0.145, se_x + 0.115, p_y + 1.0 + 0.145)
+    box("met1", se_x - 0.115, p_y + 1.0 - 0.145, contacts[-2] + 0.115, p_y + 1.0 + 0.145)
     box("met1", se_x - 0.115, low - 0.145, 7.90 + 0.145, low + 0.145)
     sheet.port("met1", "SE", 5.0, low - 0.1, 5.4, low + 0.1)
 
-    # SEB driver, two fingers of 2.0 each way
+    # SEB driver, two nfet fingers of 2.0 and two pfet fingers of 1.0
     seb = [7.90, 8.38, 8.86]
     nfet(seb, 2.0)
-    pfet(seb, 2.0)
+    pfet(seb, 1.0)
     for x in (seb[0], seb[2]):
         source(x, 2.0, "n")
-        source(x, 2.0, "p")
+        source(x, 1.0, "p")
     drain(seb[1], 2.0, "n")
-    drain(seb[1], 2.0, "p")
+    drain(seb[1], 1.0, "p")
     for x in (8.14, 8.62):
         sheet.gate(x, 0.15, n_y - 0.13, p_y + 2.0 + 0.13)
     box("poly", 7.90, low - 0.135, 8.62 + 0.075, low + 0.135)

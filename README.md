@@ -88,7 +88,9 @@ make check    # the whole CI: build, generated-file check, unit tests, signoff r
 ```
 
 Other targets: `make split` and `make march CORNER=ss` run one bench at one corner, `make test`
-runs the unit tests, `make generated` rewrites the generated netlists and stimulus.
+runs the unit tests, `make generated` rewrites the generated netlists and stimulus, `make layout`
+draws the replica column, sense-enable driver, sense amplifier and precharge into build/layout,
+and `make crossings` runs every block bench at the crossing corners outside CI (doc/crossings.md).
 
 ## Files
 
@@ -97,8 +99,10 @@ runs the unit tests, `make generated` rewrites the generated netlists and stimul
 | cells/ | one leaf block a file; hier/ holds the column, array and macro levels and the sequencer bridge |
 | rtl/ | sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, their stimulus and the measurement code |
-| signoff/ | configuration, the copied limits, pending items |
-| tests/ | unit tests of the measurement code, cases/ |
+| layout/ | the drawn core, one KLayout script a block group |
+| signoff/ | configuration of the macro and of each drawn block, the copied limits, pending items |
+| crossings/ | configuration and runner of the crossing corners, outside CI |
+| tests/ | unit tests of the measurement code, their inputs in cases/, planted faults in faults/ |
 | doc/ | datasheet, design review, design notes, plots |
 
 cells/row_decoder.sp, cells/hier/column.sp, cells/hier/array.sp and the benches' .inc files are

@@ -12,13 +12,16 @@ section 7.2.3). Writes and standby run at VDD, so write margin and pull-up stres
 The array has no column multiplexer. A word is one row of 16 cells, so every access is a
 full-row access and no cell is half-selected.
 
-Every figure below is from a schematic simulation (transistors with junction areas and
-estimated wire loads). No block is drawn yet.
+The replica column, the sense-enable driver and each column's sense amplifier and precharge
+are drawn. Their extracted netlists (capacitance only) are simulated in place in the macro,
+and the other blocks are schematics with junction areas and estimated wire loads.
 
 ## 2. Pins
 
 The macro pins are listed below. Inputs are set up before the rising clock edge and held
-0.3 ns after it.
+0.3 ns after it. At ff, -40 C, 1.98 V the macro still reads back correctly with every input
+changing 0.05 ns after the edge and fails at 0 ns, so the hold time keeps at least 0.25 ns
+of margin.
 
 | Pin     | Direction | Function |
 |---------|-----------|----------|
@@ -36,7 +39,8 @@ The macro pins are listed below. Inputs are set up before the rising clock edge 
 A new RANGE must be set up before a rising edge at which CEN is high, and an access may
 start at the next edge. The sequencer samples RANGE into LOW at every rising edge, so an
 access at the edge that samples a changed RANGE would run in the old range. RANGE = 1 above
-1.60 V and RANGE = 0 below 1.62 V are outside the operating conditions.
+1.60 V and RANGE = 0 below 1.62 V are outside the operating conditions. With RANGE = 1 at
+1.98 V the boost lifts VDDA to 2.33 V at ff, -40 C, past the 1.98 V the devices are run at.
 
 ## 3. Operation
 

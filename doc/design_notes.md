@@ -74,3 +74,78 @@ took 3,563 s of wall time, almost all of it the 21 march runs, 50 split samples 
 runs of `signoff run`. On a machine with two cores the same run would take about four hours,
 above the two-hour limit of CI, so the march run time has to come down before the project
 can move to a smaller machine.
+
+## 8. Replica cells held LOW_N as a storage node
+
+When the replica column was drawn as sixteen full 6T cells, cells 3 and 4 took LOW_N on their
+qb node, so the right inverter of each cell drove LOW_N and the two cells latched it. The
+LOW_N driver of the control block (pfet 2.0/0.15 um) cannot pull up against two 1.26 um
+pull-downs, so a cell that powered up with q high held LOW_N at about 0.13 V. In a march at
+tt, 1.80 V the macro then ran the normal range with its LOW latch at 1, the fight drew about
+350 uA between accesses, and the read energy came out at 9.81 pJ, where a run that happened
+to power up the other way gave 6.44 pJ (`signoff sim` of the march at tt, 1.80 V, with
+default and with looser tolerances). The same cells would have held LOW_N low after every
+change from the low range to the normal range. In cells 3 and 4, LOW_N now drives only the
+left inverter's gates, and the right inverter drives the cell's own qb, so LOW_N meets gates
+only. The replica bench drives LOW_N through an inverter sized as the control block's and
+switches from the low range to the normal range before the read: LOW_N reaches 1.809 V at tt,
+1.80 V and RWL to SE is 0.2194 ns, as with an ideal drive (`signoff sim
+signoff/replica_column.toml replica --samples 0 --corner tt --at vdd=1.80 --at low_range=0`).
+The old cell in the same bench left LOW_N at 0.132 V and RWL to SE at 0.277 ns.
+
+## 9. Bitlines above VDD after precharge
+
+At fs, -40 C, 1.98 V every bitline rises from 1.980 V to about 2.07 V when PCHG_N rises, and
+stays there until the precharge turns on again (`signoff sim signoff/sram16x16.toml cycles
+--corner fs --at vdd=1.98 --at low_range=0`: bitline_max_v 2.0745 V, errors 0). The charge
+couples through the gate overlap of the precharge and equaliser pfets after they have turned
+off. The wordline and the write drivers add only 4 to 12 mV, since the rise is the same in
+idle cycles with no wordline. PCHG_N crosses half supply 59 ps before the wordline there and
+63 ps at ss, -40 C, 1.98 V (pchg_to_wl_ps, least over the run). Three mends were tried, and
+none brings the bitline to VDD:
+
+1. A slower PCHG_N edge on one column: ramps of 100, 400 and 1,600 ps leave 91, 61 and 41 mV,
+   because the swing after the pfets turn off still couples.
+2. Cancelling capacitors on BL and BLB driven by a local inverter: the final level is
+   nulled but the peak stays at 26 to 42 mV, because the opposing edge lags.
+3. The PCHG_N pull-up of the control block cut from 16 to 4 um in the whole macro: 2.040 V,
+   but the wordline then rose 73 ps before the precharge was off. Four inverters before the
+   WLEN gate restored the order (+76 ps) at 2.042 V and cost 0.12 ns of access.
+
+Even an ideal opposing edge left 7 to 17 mV. A PMOS precharge to VDD therefore cannot meet the
+bitline_max row as written, and the row stays open with its best figure. The overshoot is
+a level of about 0.1 V above a 1.98 V supply for the length of an access, on junctions
+and on the pass-gate drain.
+
+## 10. Input hold time
+
+Every bench changes its inputs 0.3 ns after the edge, and READ and WRITE reach the control
+latches without a register. The holdtime bench (write, read and write right after read,
+both values) changes every input tin after each edge. At ff, -40 C, 1.98 V with the drawn core
+in place it reads back without error at tin = 0.05 ns and loses 36 bits at tin = 0, where the
+address latch takes the next address (`signoff sim signoff/sram16x16.toml holdtime --corner ff
+--at vdd=1.98 --at low_range=0 --at tin=0.05n`, and `--at tin=0`). The stated hold time of
+0.3 ns therefore has at least 0.25 ns of margin, and the hold_margin row holds every corner to
+0 bits at tin = 0.1 ns.
+
+## 11. Run time of the march, tolerances
+
+The XSPICE bridges of the sequencer make ngspice tighten trtol to 1 for the whole circuit, and
+device evaluation takes most of each time point. A relative tolerance of 2e-3 with device
+bypass was checked on the full march with the drawn core extracted in place, each pair run
+side by side on the same tree (`signoff sim` of the march at tt with `.options klu` and with
+`.options klu reltol=2e-3 bypass=1`).
+
+| Supply | Range | CPU, defaults | CPU, looser | Ratio | Access | Read energy | Errors |
+|--------|-------|---------------|-------------|-------|--------|-------------|--------|
+| 1.80 V | normal | 904.8 s | 663.8 s | 0.73 | 0.9623 to 0.9651 ns (+0.29%) | 6.3362 to 6.3365 pJ | 0 and 0 |
+| 1.40 V | low | 1,251.8 s | 898.4 s | 0.72 | 3.3053 to 3.3372 ns (+0.97%) | 6.0145 to 6.0179 pJ | 0 and 0 |
+
+The 1.40 V pair ran before the fix of section 8, which does not act in the low range, since
+LOW_N is then driven low. The looser tolerances are used in every whole-macro deck. The
+march is written as March elements, up(w unique), up(r unique, w checkerboard), down(r
+checkerboard, w inverse), up(r inverse), with a write right after each read of the same
+word. That is 96 accesses and 100 cycles with reset and idle, the same length as before, so
+the run time comes from the tolerances alone. Before this change one march took 1,043 s at
+tt, 1.80 V and 1,305 s at tt, 1.40 V on the schematic (section 7), and the CI run of commit
+3049709 took 3,563 s of wall time.
