@@ -152,7 +152,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The split deck prints the signed sense-node split (SAP - SAN as SE rises) beside
        split_mv.
      - sense_split (at least 90 mV, six offset sigmas, over 50 samples at ss, 1.40 V);
-       offset_sigma of the drawn sense amplifier (at most 15 mV, 50 samples at fs, 1.80 V)
+       offset_sigma of the drawn sense amplifier (at most 15 mV, 50 samples at ss, 1.40 V)
    * - 21
      - At fs, -40 C, 1.98 V the bitlines overshoot to 2.07 V, coupled from PCHG_N and the
        wordline, and PCHG_N crosses 50% only 77 to 84 ps before the wordline rises.

@@ -140,18 +140,18 @@ mismatch sample with the smallest split (sample 29).
 
 ## 6. Blocks
 
-The leaf blocks and their main sizes are listed below (W/L in um).
+The leaf blocks and their main sizes are listed below (W/L in um). The replica column, se_driver, sense_amp and precharge are drawn (doc/plots/layout_*.png).
 
 | Block | Contents |
 |-------|----------|
 | bitcell | 6T, PD 1.26/0.15, PG 0.64/0.15, PU 0.42/0.15, rail and n-well on VDDA |
-| replica_column | 16 cells on RBL, 4 on RWL (2 switched off by LOW_N), 28 RWL load gates, RBL precharge |
-| se_driver | skewed RBL detector, NAND with READ, SE driver 16/6, SEB driver 4/4 |
-| sense_amp | PMOS isolation 1.0/0.15, NMOS pair 2.0/0.5, PMOS pair 1.0/0.3, tail 2.0/0.15 |
-| precharge | two 1.5/0.15 loads and a 0.84/0.15 equaliser |
+| replica_column | 16 drawn 6T cells on RBL, 4 of them on RWL; cells 3 and 4 take LOW_N on their gates and stop discharging in the low range; RWL load gates, RBL precharge |
+| se_driver | skewed RBL detector, NAND with READ, SE driver 6/3 into about 90 fF, SEB driver 2/4 |
+| sense_amp | PMOS isolation 0.5/0.15, NMOS pair 2 x 1.0/0.3 interdigitated, PMOS pair 2 x 0.5/0.3, tail 2 x 0.42/0.15 |
+| precharge | two 2.5/0.15 pull-ups and a 0.84/0.15 equaliser |
 | write_driver | data latch, two stacks of 2.0/0.15 pull-downs |
 | row_decoder | address latches, 2-to-4 NAND predecoders, NOR3 with WLEN_N, two-stage drivers, RWL, dummy row with 32 load gates, WL_OFF |
-| output_latch | SEB-gated NOR inputs, NOR set-reset latch, Q driver 2.0/1.0 |
+| output_latch | SEB-gated NOR inputs (pfets 0.5/0.15), NOR set-reset latch, Q driver 2.0/1.0 |
 | control | clock buffer, OPEN, mode latches, done latch, WLEN_N gating, write drive, precharge, BOOST_ACT |
 | boost | header 4 x 6/0.15 with its gate driver on VDDA, clamp 1.0/0.15, 4 lift and 11 rail MIM units of 10 x 10 um, plate driver 5 x 10/0.15 |
 | sequencer | SystemVerilog, co-simulated; bridges at VDD/2 with the clock-to-Q of sky130_fd_sc_hd__dfxtp_1 (0.21 ns at ff_n40C_1v95 for READ and WRITE, 1.28/1.00 ns at ss_n40C_1v40 for LOW and BOOST), standing in until the sequencer's own flow gives its timing |
@@ -168,8 +168,15 @@ edge, feed VDD through 1 ohm and load each Q with 10 fF. The clock runs at 100 M
 | Bench | What it does | Figures |
 |-------|--------------|---------|
 | march | writes 16 different words and reads them back, then the checkerboard (read 0 to 15) and its inverse (read 15 to 0) | errors, access_ns, rail_max_v, lift_min_v, write_lift_max_v, read_energy_pj |
-| split | whole macro with mismatch on every device, writes 0x5555 to one row and reads it | split_mv |
+| split | whole macro with mismatch on every device, writes 0x5555 to one row and reads it | split_mv (signed by the expected bit), sense_split_mv, errors |
 | hold | a read with 500 ns of clock high, then a write of the complement elsewhere with 500 ns of clock high | rest_lift_v, q_hold_errors |
+| holdtime | write, read and write right after read with every input changing tin after the edge | errors |
+| range_change | RANGE changed at idle edges in both directions at 1.60 V, reads at the next edges | errors, rail_max_v |
+| misuse | RANGE = 1 at 1.98 V, outside the operating conditions, gating nothing | errors, rail_max_v |
+| cycles | a few cycles of write, read and write after read, both values | errors, bitline_max_v, pchg_to_wl_ps |
+| bitcell_read, bitcell_write | one cell on its bitlines, 50 mismatch samples | read_current_ua, rnm_mv, write_margin_mv |
+| boost | the boost block on the counted array rail | lift_min_v, rail_max_v, header and plate timing |
+| replica, sense_amp, precharge | the drawn blocks, extracted, loaded by their next stage | rwl_to_se_ns, offset_mv, resolve_ns, recovery_ns |
 
 The unique-word pass catches a decoder that maps two addresses onto one row, which the
 checkerboard alone cannot. Access time is taken from CLK at 50% to the slowest Q bit at 50%
@@ -177,3 +184,9 @@ on every read whose expected word differs from the one before, and a read whose 
 edge never comes counts as an error. Read energy is the mean over all reads of the charge
 drawn from VDD over the cycle, times VDD. Lifts are VDDA - VDD while the addressed wordline
 is above VDD/2.
+
+The hold-time figures of section 2 come from `signoff sim signoff/sram16x16.toml holdtime
+--corner ff --at vdd=1.98 --at low_range=0 --at tin=0.05n` (0 errors) and the same with
+`--at tin=0` (36 errors), and the misuse rail from `signoff sim signoff/sram16x16.toml misuse
+--corner ff --at vdd=1.98 --at low_range=1` (2.327 V, 0 errors), each on the design of this
+datasheet. The crossing runs of every block bench are in doc/crossings.md.

@@ -149,3 +149,30 @@ word. That is 96 accesses and 100 cycles with reset and idle, the same length as
 the run time comes from the tolerances alone. Before this change one march took 1,043 s at
 tt, 1.80 V and 1,305 s at tt, 1.40 V on the schematic (section 7), and the CI run of commit
 3049709 took 3,563 s of wall time.
+
+## 12. Read energy over the limit once the core was extracted
+
+With the drawn blocks extracted in place the march read energy at tt, 1.80 V rose from 5.53 pJ
+to 6.34 pJ, over the 6 pJ row. Runs of the first 254 ns of the march with one block extracted
+at a time put 0.37 pJ a read on the sense amplifiers, 0.16 pJ on the precharge and 0.12 pJ on
+the replica column and sense-enable driver. A split of the VDD current by block (zero-volt
+sources in a scratch copy) gave, per read, 2.13 pJ through the precharge (the bitlines and
+the sense node that fell), 1.42 pJ in the control block, 0.85 pJ in the sense-enable driver,
+0.67 pJ in the decoder and 0.36 to 0.52 pJ in the output latches. The bitline swing is full
+at 1.80 V, because a 16-cell bitline falls in about 0.2 ns while the replica path takes
+longer, so the cuts went to the sense node and to SE and SEB:
+
+| Change | Read energy of reads 21 and 23 | Check |
+|--------|-------------------------------|-------|
+| pair 2 x 1.0/0.5 to 2 x 1.0/0.30, tail 2 x 1.0 to 2 x 0.42, isolation 2 x 1.0 to 2 x 0.5 | -0.33 pJ | offset sigma 11.1 mV at fs, 1.80 V (extracted) |
+| SE driver 16/6 to 6/3 um, SEB pull-up 4 to 2 um | -0.10 pJ | SE rise 0.41 ns at ss, 1.40 V |
+| output-latch pfets on SAP, SAN and SEB 1.0 to 0.5 um | -0.10 pJ | access +42 ps at tt, 1.80 V |
+
+A pair of 2 x 0.7/0.35 um gave 17.1 mV of offset sigma when extracted (10.8 mV on the
+schematic) and was dropped, and isolation pfets of 0.42 um took the precharge recovery to
+1.026 ns at ss. The full march now gives 5.778 pJ at tt, 1.80 V with an access of 1.046 ns,
+and 5.607 pJ with 3.423 ns at tt, 1.40 V in the low range, errors 0 (`signoff sim
+signoff/sram16x16.toml march --corner tt --at vdd=1.80 --at low_range=0`, and `--at
+vdd=1.40 --at low_range=1`). The narrower isolation pfets leave the precharge recovery at
+0.964 ns at ss against the 1.0 ns row, and 1.091 ns at the ss crossing with cap high, which is
+listed as open.
