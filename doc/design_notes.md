@@ -176,3 +176,7 @@ signoff/sram16x16.toml march --corner tt --at vdd=1.80 --at low_range=0`, and `-
 vdd=1.40 --at low_range=1`). The narrower isolation pfets leave the precharge recovery at
 0.964 ns at ss against the 1.0 ns row, and 1.091 ns at the ss crossing with cap high, which is
 listed as open.
+
+With the drawn core extracted in place and the tolerances above, the CI run of commit 2b4142d
+(`.ci/run` on a clean clone with an empty HOME, eight cores) took 3,207 s of wall time and
+ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the four drawn blocks.
