@@ -271,8 +271,8 @@ def draw_precharge(layout):
 
     equalise_y = 0.40         # equaliser, 0.84 wide
     gate_bar   = (1.43, 1.70)
-    load_y     = 1.90         # bitline loads, 2.0 wide
-    load_w     = 2.5
+    load_y     = 1.90         # bitline loads
+    load_w     = 3.5
     top        = load_y + load_w + 0.80
 
     box("nwell", 0, -0.15, PITCH, top + 0.15)
