@@ -98,3 +98,27 @@ pending:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Sequencer bench, reset test and flow
+# ----------------------------------------------------------------------------
+SEQUENCER_OUT ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/rtl)
+
+.PHONY: sequencer sequencer-bench sequencer-reset flow
+
+sequencer: sequencer-bench sequencer-reset
+
+sequencer-bench:
+	mkdir -p $(SEQUENCER_OUT)
+	iverilog -g2012 -Wall -s sequencer_bench -o $(SEQUENCER_OUT)/sequencer_bench.vvp \
+	  rtl/sequencer.sv benches/sequencer_reference.sv benches/sequencer_bench.sv
+	vvp -n $(SEQUENCER_OUT)/sequencer_bench.vvp
+
+sequencer-reset:
+	mkdir -p $(SEQUENCER_OUT)
+	iverilog -g2012 -Wall -s sequencer_reset -o $(SEQUENCER_OUT)/sequencer_reset.vvp \
+	  rtl/sequencer.sv benches/sequencer_reset.sv
+	vvp -n $(SEQUENCER_OUT)/sequencer_reset.vvp
+
+flow:
+	$(PYTHON) flow/run.py

@@ -28,19 +28,22 @@ acore [range_d rst_n_d wen_d cen_d clk_d] [boost_d low_d write_d read_d]
 * ----------------------------------------------------------------------------
 * Output delays
 * ----------------------------------------------------------------------------
-* Clock-to-Q of sky130_fd_sc_hd__dfxtp_1, read at the table point nearest
-* 0.1 ns slew and 5 fF: 0.1225 ns and 3.78 fF in ff_n40C_1v95, 0.1 ns and
-* 4.27 fF in ss_n40C_1v40. These figures stand in until the sequencer's own
-* flow gives its timing. Sensing and the output ramp add about 55 ps at half
-* supply.
+* Delays of the routed sequencer from its OpenROAD flow (python3 flow/run.py),
+* timed by OpenSTA on the extracted netlist with the 5% derate and 10 fF on
+* each output. READ and WRITE take the shorter of their input-to-output delays
+* in ff_n40C_1v95 (READ 246 and 257 ps, WRITE 279 and 175 ps, rise and fall),
+* so that hold races show. LOW and BOOST take the longer of their
+* clock-to-output delays in ss_n40C_1v40 (LOW 3311 and 4247 ps, BOOST 3476
+* and 3612 ps), so that access times are not optimistic. Sensing and the
+* output ramp add about 55 ps at half supply.
 
 aread  read_d  read_q  sequencer_short
 awrite write_d write_q sequencer_short
 alow   low_d   low_q   sequencer_long
 aboost boost_d boost_q sequencer_long
 
-.model sequencer_short d_buffer rise_delay=214p  fall_delay=212p input_load=0
-.model sequencer_long  d_buffer rise_delay=1281p fall_delay=998p input_load=0
+.model sequencer_short d_buffer rise_delay=246p  fall_delay=175p  input_load=0
+.model sequencer_long  d_buffer rise_delay=3476p fall_delay=4247p input_load=0
 
 * ----------------------------------------------------------------------------
 * Output drive
