@@ -42,18 +42,19 @@ with its row.
 | replica | SE rise | ss_passives_high | 0.412 ns | 0.411 ns (ss) | at most 0.8 ns |
 | sense_amp | resolve time, 1.40 V | ss_hot_low | 0.220 ns | 0.184 ns | at most 0.5 ns |
 | sense_amp | resolve time, 1.62 V | sf_cold | 0.088 ns | 0.132 ns | at most 0.3 ns |
-| precharge | recovery, 1.40 V | ss_passives_high | 1.091 ns | 0.964 ns (ss) | at most 1.0 ns, missed |
+| precharge | recovery, 1.40 V | ss_passives_high | 0.940 ns | 0.940 ns (ss) | at most 1.0 ns |
 | cycles | bit errors | every crossing | 0 | 0 | 0 |
-| cycles | highest bitline | ss_cold_high | 2.080 V | 2.075 V (fs) | at most 1.98 V, missed |
-| cycles | precharge-to-wordline gap | ff_passives_low | 62.6 ps | 59 ps (fs) | none |
+| cycles | highest bitline | ss_cold_high | 2.076 V | 2.081 V (fs) | at most 1.98 V, missed |
+| cycles | precharge-to-wordline gap | ff_passives_low | 47.4 ps | 51 ps (fs) | none |
 
-Two figures miss their rows at a crossing. The precharge recovery at ss, -40 C with cap high
-is 1.091 ns, because the narrower isolation pfets of the sense amplifier (section 12 of the
-design notes) leave more of the sense node to be restored through the bitline. The locked ss
-corner takes cap low and meets the row at 0.964 ns, and the whole-macro cycles bench at the
-same crossing reads every bit correctly with a 196 ps precharge-to-wordline gap. The case is
-listed in signoff/pending. The highest bitline at ss_cold_high is the precharge coupling of
-section 9 of the design notes, already open at fs.
+One figure misses its row at a crossing. The highest bitline at ss_cold_high is the precharge
+coupling of section 9 of the design notes, already open at fs. The precharge recovery missed
+its row at ss_passives_high (1.091 ns) in the first crossing runs, because the precharge
+configuration had simulated the sense amplifier's schematic. Section 13 of the design notes
+gives the mend (wider pull-ups, the sense amplifier extracted in the precharge configuration),
+after which the crossings above were run again. The wider pull-ups load PCHG_N, so the
+precharge now turns off 47 ps before the wordline at ff_passives_low, and every bit still
+reads correctly.
 
 The sense amplifier resolves more slowly hot than cold at 1.40 V (0.220 ns at ss, 125 C,
 against 0.184 ns at the locked corners), where the access budget assumes ss at -40 C is the

@@ -5,48 +5,6 @@ edit neither this file nor the runs by hand. Each row is one command,
 `signoff sim CONFIG BENCH --corner CROSSING --out FOLDER --at SETTING ...`, with its
 exit status and the figures it printed.
 
-## sense_amp (crossings/column.toml)
-
-| Crossing | Settings | Exit | offset_mv | resolve_ns |
-|---|---|---|---|---|
-| ss_cold_high | vdd=1.98, low_range=0 | 0 | 0.47607 | 0.092406 |
-| ss_hot_low | vdd=1.40, low_range=1 | 0 | -0.62256 | 0.21957 |
-| ff_hot_low | vdd=1.40, low_range=1 | 0 | 0.036621 | 0.13859 |
-| ff_hot_low | vdd=1.60, low_range=1 | 0 | 0.40283 | 0.1104 |
-| ff_cold_low | vdd=1.40, low_range=1 | 0 | -0.1831 | 0.1196 |
-| sf_cold | vdd=1.62, low_range=0 | 0 | 0.40283 | 0.088475 |
-| fs_hot | vdd=1.40, low_range=1 | 0 | -0.62256 | 0.21704 |
-| ss_passives_high | vdd=1.40, low_range=1 | 0 | -0.6958 | 0.18051 |
-| ff_passives_low | vdd=1.60, low_range=1 | 0 | 0.32959 | 0.091607 |
-
-## precharge (crossings/column.toml)
-
-| Crossing | Settings | Exit | bl_start_mv | recovery_ns |
-|---|---|---|---|---|
-| ss_cold_high | vdd=1.98, low_range=0 | 0 | -58.159 | 0.57104 |
-| ss_hot_low | vdd=1.40, low_range=1 | 0 | -51.765 | 0.97855 |
-| ff_hot_low | vdd=1.40, low_range=1 | 0 | -54.577 | 0.65765 |
-| ff_hot_low | vdd=1.60, low_range=1 | 0 | -59.033 | 0.56437 |
-| ff_cold_low | vdd=1.40, low_range=1 | 0 | -50.437 | 0.70885 |
-| sf_cold | vdd=1.62, low_range=0 | 0 | -54.7 | 0.75788 |
-| fs_hot | vdd=1.40, low_range=1 | 0 | -50.297 | 0.7137 |
-| ss_passives_high | vdd=1.40, low_range=1 | 0 | -47.472 | 1.0912 |
-| ff_passives_low | vdd=1.60, low_range=1 | 0 | -53.639 | 0.55331 |
-
-## replica (crossings/replica.toml)
-
-| Crossing | Settings | Exit | low_n_v | rwl_to_se_ns | rwl_to_rbl_ns | rbl_to_se_ns | se_rise_ns | se_to_seb_ns | wl_to_50mv_ns | se_lead_ns | split_at_se_mv |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high | vdd=1.98, low_range=0 | 0 | 1.9894 | 0.23879 | 0.061718 | 0.17707 | 0.19128 | 0.059581 | 0.015652 | 0.23768 | 1940 |
-| ss_hot_low | vdd=1.40, low_range=1 | 0 | 0.004313 | 0.57674 | 0.21384 | 0.3629 | 0.29503 | 0.13584 | 0.054649 | 0.54501 | 1365.2 |
-| ff_hot_low | vdd=1.40, low_range=1 | 0 | 0.0044127 | 0.39057 | 0.13986 | 0.25071 | 0.24058 | 0.10212 | 0.031863 | 0.37562 | 1380.1 |
-| ff_hot_low | vdd=1.60, low_range=1 | 0 | 0.0050874 | 0.31015 | 0.10863 | 0.20152 | 0.20327 | 0.07604 | 0.019548 | 0.3052 | 1561.5 |
-| ff_cold_low | vdd=1.40, low_range=1 | 0 | 0.0019333 | 0.48083 | 0.14208 | 0.33875 | 0.29746 | 0.11368 | 0.038472 | 0.46262 | 1449.4 |
-| sf_cold | vdd=1.62, low_range=0 | 0 | 1.6273 | 0.32918 | 0.074257 | 0.25493 | 0.28346 | 0.082744 | 0.021 | 0.33298 | 1678.3 |
-| fs_hot | vdd=1.40, low_range=1 | 0 | 0.0053003 | 0.48001 | 0.20444 | 0.27557 | 0.23586 | 0.12353 | 0.05281 | 0.44479 | 1236.5 |
-| ss_passives_high | vdd=1.40, low_range=1 | 0 | 0.001672 | 0.78575 | 0.23579 | 0.54996 | 0.41188 | 0.16936 | 0.070671 | 0.74948 | 1446.5 |
-| ff_passives_low | vdd=1.60, low_range=1 | 0 | 0.0025455 | 0.33668 | 0.098943 | 0.23774 | 0.223 | 0.075748 | 0.020444 | 0.33151 | 1653.8 |
-
 ## bitcell_read (crossings/blocks.toml)
 
 | Crossing | Settings | Exit | q_max_v | read_current_ua | read_current_drop_ua | read_current_half_ua | read_disturb_mv | rnm_mv |
@@ -93,12 +51,54 @@ exit status and the figures it printed.
 
 | Crossing | Settings | Exit | errors | bitline_max_v | pchg_to_wl_ps |
 |---|---|---|---|---|---|
-| ss_cold_high | vdd=1.98, low_range=0 | 0 | 0 | 2.0796 | 67.156 |
-| ss_hot_low | vdd=1.40, low_range=1 | 0 | 0 | 1.4765 | 180.77 |
-| ff_hot_low | vdd=1.40, low_range=1 | 0 | 0 | 1.4861 | 107.19 |
-| ff_hot_low | vdd=1.60, low_range=1 | 0 | 0 | 1.6966 | 78.318 |
-| ff_cold_low | vdd=1.40, low_range=1 | 0 | 0 | 1.4747 | 97.186 |
-| sf_cold | vdd=1.62, low_range=0 | 0 | 0 | 1.7013 | 78.251 |
-| fs_hot | vdd=1.40, low_range=1 | 0 | 0 | 1.479 | 164.04 |
-| ss_passives_high | vdd=1.40, low_range=1 | 0 | 0 | 1.4651 | 195.64 |
-| ff_passives_low | vdd=1.60, low_range=1 | 0 | 0 | 1.6872 | 62.626 |
+| ss_cold_high | vdd=1.98, low_range=0 | 0 | 0 | 2.0762 | 53.239 |
+| ss_hot_low | vdd=1.40, low_range=1 | 0 | 0 | 1.4795 | 158.7 |
+| ff_hot_low | vdd=1.40, low_range=1 | 0 | 0 | 1.4847 | 89.486 |
+| ff_hot_low | vdd=1.60, low_range=1 | 0 | 0 | 1.6896 | 63.52 |
+| ff_cold_low | vdd=1.40, low_range=1 | 0 | 0 | 1.4751 | 77.082 |
+| sf_cold | vdd=1.62, low_range=0 | 0 | 0 | 1.6976 | 59.339 |
+| fs_hot | vdd=1.40, low_range=1 | 0 | 0 | 1.4815 | 146.28 |
+| ss_passives_high | vdd=1.40, low_range=1 | 0 | 0 | 1.4658 | 166.38 |
+| ff_passives_low | vdd=1.60, low_range=1 | 0 | 0 | 1.6843 | 47.371 |
+
+## sense_amp (crossings/column.toml)
+
+| Crossing | Settings | Exit | offset_mv | resolve_ns |
+|---|---|---|---|---|
+| ss_cold_high | vdd=1.98, low_range=0 | 0 | 0.47607 | 0.092407 |
+| ss_hot_low | vdd=1.40, low_range=1 | 0 | -0.62256 | 0.21959 |
+| ff_hot_low | vdd=1.40, low_range=1 | 0 | 0.036621 | 0.13859 |
+| ff_hot_low | vdd=1.60, low_range=1 | 0 | 0.40283 | 0.1104 |
+| ff_cold_low | vdd=1.40, low_range=1 | 0 | -0.1831 | 0.11961 |
+| sf_cold | vdd=1.62, low_range=0 | 0 | 0.40283 | 0.088479 |
+| fs_hot | vdd=1.40, low_range=1 | 0 | -0.62256 | 0.21705 |
+| ss_passives_high | vdd=1.40, low_range=1 | 0 | -0.6958 | 0.18053 |
+| ff_passives_low | vdd=1.60, low_range=1 | 0 | 0.32959 | 0.091609 |
+
+## precharge (crossings/column.toml)
+
+| Crossing | Settings | Exit | bl_start_mv | recovery_ns |
+|---|---|---|---|---|
+| ss_cold_high | vdd=1.98, low_range=0 | 0 | -57.444 | 0.50411 |
+| ss_hot_low | vdd=1.40, low_range=1 | 0 | -50.884 | 0.8664 |
+| ff_hot_low | vdd=1.40, low_range=1 | 0 | -53.314 | 0.5798 |
+| ff_hot_low | vdd=1.60, low_range=1 | 0 | -57.8 | 0.50005 |
+| ff_cold_low | vdd=1.40, low_range=1 | 0 | -49.635 | 0.61492 |
+| sf_cold | vdd=1.62, low_range=0 | 0 | -53.857 | 0.66093 |
+| fs_hot | vdd=1.40, low_range=1 | 0 | -49.449 | 0.62988 |
+| ss_passives_high | vdd=1.40, low_range=1 | 0 | -46.671 | 0.94026 |
+| ff_passives_low | vdd=1.60, low_range=1 | 0 | -52.881 | 0.48408 |
+
+## replica (crossings/replica.toml)
+
+| Crossing | Settings | Exit | low_n_v | rwl_to_se_ns | rwl_to_rbl_ns | rbl_to_se_ns | se_rise_ns | se_to_seb_ns | wl_to_50mv_ns | se_lead_ns | split_at_se_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | vdd=1.98, low_range=0 | 0 | 1.9894 | 0.2388 | 0.061719 | 0.17708 | 0.19131 | 0.05958 | 0.015975 | 0.23736 | 1937.4 |
+| ss_hot_low | vdd=1.40, low_range=1 | 0 | 0.0043129 | 0.57675 | 0.21383 | 0.36291 | 0.29505 | 0.13584 | 0.055467 | 0.5442 | 1365 |
+| ff_hot_low | vdd=1.40, low_range=1 | 0 | 0.0044126 | 0.39057 | 0.13985 | 0.25072 | 0.2406 | 0.10212 | 0.032422 | 0.37506 | 1382.5 |
+| ff_hot_low | vdd=1.60, low_range=1 | 0 | 0.0050873 | 0.31015 | 0.10863 | 0.20153 | 0.20328 | 0.076042 | 0.02003 | 0.30473 | 1562.7 |
+| ff_cold_low | vdd=1.40, low_range=1 | 0 | 0.0019333 | 0.48083 | 0.14208 | 0.33875 | 0.29749 | 0.11369 | 0.038833 | 0.46227 | 1459.9 |
+| sf_cold | vdd=1.62, low_range=0 | 0 | 1.6273 | 0.32919 | 0.074256 | 0.25494 | 0.28348 | 0.082746 | 0.021392 | 0.3326 | 1688.5 |
+| fs_hot | vdd=1.40, low_range=1 | 0 | 0.0053003 | 0.48003 | 0.20445 | 0.27558 | 0.23587 | 0.12353 | 0.053526 | 0.4441 | 1227.7 |
+| ss_passives_high | vdd=1.40, low_range=1 | 0 | 0.0016719 | 0.78576 | 0.23579 | 0.54997 | 0.4119 | 0.16937 | 0.071326 | 0.74883 | 1456.4 |
+| ff_passives_low | vdd=1.60, low_range=1 | 0 | 0.0025455 | 0.33669 | 0.098934 | 0.23775 | 0.22302 | 0.075752 | 0.02073 | 0.33123 | 1664.4 |

@@ -177,6 +177,32 @@ vdd=1.40 --at low_range=1`). The narrower isolation pfets leave the precharge re
 0.964 ns at ss against the 1.0 ns row, and 1.091 ns at the ss crossing with cap high, which is
 listed as open.
 
+## 13. Precharge recovery met only with the schematic sense amplifier
+
+The crossing runs gave a precharge recovery of 1.091 ns at ss, -40 C with cap high, against
+the 1.0 ns row that the precharge configuration met at 0.964 ns at ss. The capacitor corner
+was not the cause. The crossing configuration extracts the sense amplifier beside the
+precharge, while the precharge configuration simulated the sense amplifier's schematic, and
+the sense nodes are restored through the bitlines. With both blocks extracted, ss and ss with
+cap high give the same figure. The precharge configuration now extracts the sense amplifier
+too, and the bitline pull-ups went from 2.5 to 3.5 um.
+
+| Precharge, sense amplifier extracted | Recovery at ss, -40 C, cap high, 1.40 V |
+|--------------------------------------|------------------------------------------|
+| pull-ups 2.5 um, equaliser 0.84 um (schematic) | 1.072 ns |
+| pull-ups 3.0 um, equaliser 0.84 um (schematic) | 0.989 ns |
+| pull-ups 2.5 um, equaliser 1.5 um (schematic) | 1.012 ns |
+| pull-ups 2.5 um, equaliser 2.5 um (schematic) | 0.966 ns |
+| pull-ups 3.5 um, equaliser 0.84 um (schematic) | 0.921 ns |
+| pull-ups 3.5 um, equaliser 0.84 um (extracted) | 0.940 ns |
+
+The wider pull-ups load PCHG_N, so the read energy at tt, 1.80 V went from 5.778 pJ to
+5.931 pJ (`signoff sim signoff/sram16x16.toml march --corner tt --at vdd=1.80 --at
+low_range=0`, errors 0, access 1.045 ns, with the sequencer's routed bridge delays), which
+leaves 69 fJ under the 6 pJ row. At fs, -40 C, 1.98 V the highest bitline is 2.081 V and
+PCHG_N crosses half supply 51 ps before the wordline (59 ps before), with every bit read
+correctly (cycles bench). `signoff run signoff/precharge.toml` gives 0.940 ns at ss.
+
 With the drawn core extracted in place and the tolerances above, the CI run of commit 2b4142d
 (`.ci/run` on a clean clone with an empty HOME, eight cores) took 3,207 s of wall time and
 ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the four drawn blocks.
