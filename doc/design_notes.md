@@ -203,6 +203,46 @@ leaves 69 fJ under the 6 pJ row. At fs, -40 C, 1.98 V the highest bitline is 2.0
 PCHG_N crosses half supply 51 ps before the wordline (59 ps before), with every bit read
 correctly (cycles bench). `signoff run signoff/precharge.toml` gives 0.940 ns at ss.
 
+## 14. Sequencer port buffers were delay cells
+
+In the first flow runs the resizer put sky130_fd_sc_hd__clkdlybuf4s18_1 on every port of the
+sequencer. Each adds about 1 ns at ss_n40C_1v40, so LOW from CLK reached 4.62 ns and RANGE
+to LOW 7.3 ns at the slow corner. The flow now names sky130_fd_sc_hd__buf_2 for the port
+buffers (BUFFER_PORTS_ARGS in flow/config.mk), `python3 flow/run.py`.
+
+## 15. Hold at the range and reset flops after the clock tree
+
+Once the clock tree was built, the clock reached the two flops up to 0.7 ns after CLK at the
+slow corner, while the inputs are held only 0.3 ns after the edge. Before repair the reset
+release check on the loaded flag was at -1.236 ns and RANGE into the range flop also missed
+hold. Timing repair after the tree added one dlygate4sd3_1 on RST_N and one on RANGE, and the
+routed hold slack is 0.325 ns at ff_n40C_1v95 and 0.399 ns at ss_n40C_1v40 (`python3
+flow/run.py`). The cell on RANGE lengthens RANGE to LOW at the slow corner, which matters
+only while LOW follows the pin during and just after reset. The bridge delays of
+cells/hier/sequencer.sp now come from this routed netlist (LOW and BOOST 3.48 ns rising and
+4.25 ns falling, against the 1.28 and 1.00 ns of a lone flip-flop before), and the shorter
+WRITE fall (175 ps, from 212 ps) was checked on the holdtime bench at ff, 1.98 V with inputs
+changing 0.1 and 0.05 ns after the edge (0 errors, schematic core).
+
+## 16. Offset search on a latch that had not resolved
+
+In the model's first offset runs at ss, 1.40 V, the fifty latches ended the last bisection
+step only 43 mV apart on average, because a latch within a millivolt of its offset is still
+regenerating 1.4 ns after SE. At 1.10 V even the early steps reached only 265 mV, and the
+offset sigma there came out 9.6 mV instead of 11.4 mV, so the probability was not monotonic in
+supply. The search now reads only the sign of the sense nodes at the end of each step, fails
+unless the widest mean spread over the steps exceeds an eighth of the supply, and lengthens the
+run as (1.4/V) cubed at lower supplies.
+
+## 17. Planted model fault
+
+A bitcell pull-down drawn at the pass-gate width (0.64 um) or at the least width (0.42 um) was
+tried as the planted fault of the model. In a scratch run at sf, 1.40 V, on a 1.60 V rail, the read noise margin
+stayed at 265 mV (sigma 14 mV) and 209 mV (sigma 21 mV), or log10 P of -75 and -22, because
+the boosted rail keeps the cell far from its read limit. Neither fails the 1e-6 row, so the
+planted fault swaps BL and BLB at the sense amplifier of the column level, which the model
+reports as a negative sense-node split and a probability of 1 at sf.
+
 With the drawn core extracted in place and the tolerances above, the CI run of commit 2b4142d
 (`.ci/run` on a clean clone with an empty HOME, eight cores) took 3,207 s of wall time and
 ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the four drawn blocks.
