@@ -25,8 +25,9 @@ SIGNOFF_CORNERS = ("slow", "fast")
 
 SLACKS = ["setup_slack_ns", "hold_slack_ns"]
 DELAYS = ["read_rise_min_ns", "read_fall_min_ns", "write_rise_min_ns",
-          "write_fall_min_ns", "low_rise_max_ns", "low_fall_max_ns",
-          "boost_rise_max_ns", "boost_fall_max_ns"]
+          "write_fall_min_ns", "read_rise_max_ns", "read_fall_max_ns",
+          "write_rise_max_ns", "write_fall_max_ns", "low_rise_max_ns",
+          "low_fall_max_ns", "boost_rise_max_ns", "boost_fall_max_ns"]
 STA_FIGURES = SLACKS + DELAYS + ["power_uw"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -38,8 +38,10 @@ set registers [all_registers -clock_pins]
 
 foreach output {READ WRITE} {
     foreach {edge name} {-rise_to rise -fall_to fall} {
-        set name [string tolower $output]_${name}_min_ns
-        puts [format "%s = %.4f" $name [arrival $inputs $output $edge min]]
+        foreach delay {min max} {
+            set label [string tolower $output]_${name}_${delay}_ns
+            puts [format "%s = %.4f" $label [arrival $inputs $output $edge $delay]]
+        }
     }
 }
 foreach output {LOW BOOST} {
