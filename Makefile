@@ -122,3 +122,26 @@ sequencer-reset:
 
 flow:
 	$(PYTHON) flow/run.py
+
+# ----------------------------------------------------------------------------
+# Bit-fail model, one corner at 1.40 V in the low range
+# ----------------------------------------------------------------------------
+.PHONY: model
+
+model: rtl
+	$(SIGNOFF) sim signoff/sram16x16.toml model --corner $(CORNER) --at vdd=1.40
+
+# ----------------------------------------------------------------------------
+# Timing and energy characterisation, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: characterise
+
+# Three whole-macro runs at once, about 2.2 GB each
+characterise: rtl layout
+	mkdir -p build/characterise
+	rm -f build/characterise/runs.jsonl
+	status=0; \
+	$(PYTHON) characterise/run.py period setup energy || status=1; \
+	$(PYTHON) characterise/report.py doc/characterisation_record.md build/characterise/runs.jsonl || status=1; \
+	$(PYTHON) doc/plots/characterise_plots.py build/characterise/runs.jsonl || status=1; \
+	exit $$status

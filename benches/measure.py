@@ -278,8 +278,81 @@ def misuse(vectors, cycles=pattern.SCHEDULES["misuse"]):
     return errors_and_rail(vectors, cycles)
 
 
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+BRANCHES = ("control", "row_decoder", "se_driver", "boost", "array")
+
+
+def setup(vectors, cycles=pattern.SCHEDULES["setup"]):
+    waves = Waveforms(vectors, cycles, bit_names("q"))
+    errors, _ = read_results(waves)
+    return {"errors": errors}
+
+
+def wordline_margin(waves, index, address):
+    """Clock fall minus the fall of the read wordline, negative when the
+    wordline is still up as the clock falls."""
+    start, stop = waves.span(index)
+    wordline = waves[f"wl{address}"]
+    clock_fall = crossings(waves.time, waves["clk"], waves.level, False, start, stop)
+    if clock_fall.size == 0:
+        raise MeasureError(f"the clock never falls in cycle {index}")
+    rise = crossings(waves.time, wordline, waves.level, True, start, stop)
+    if rise.size == 0:
+        return None
+    fall = crossings(waves.time, wordline, waves.level, False, rise[0])
+    if fall.size == 0:
+        raise MeasureError(f"wl{address} never falls after the read of cycle {index}")
+    return float(clock_fall[0] - fall[0])
+
+
+def period(vectors, cycles=pattern.SCHEDULES["period"]):
+    names = ["vdd", "vdda"] + bit_names("q") + row_names()
+    waves = Waveforms(vectors, cycles, names)
+    errors, accesses = read_results(waves)
+
+    # A read whose wordline never rises has left Q alone, so it is already an error
+    margins = [wordline_margin(waves, index, cycle.address) for index, cycle in waves.of_kind("read")]
+    margins = [margin for margin in margins if margin is not None]
+    if not margins:
+        raise MeasureError(f"no read wordline rose ({errors} bit errors)")
+
+    figures = {"errors": errors}
+    if accesses:
+        figures["access_ns"] = float(max(accesses)) * 1e9
+    figures["wordline_margin_ns"] = min(margins) * 1e9
+    figures["write_lift_max_v"] = lift_while_selected(waves, "write", np.max)
+    return figures
+
+
+def energy(vectors, cycles=pattern.SCHEDULES["energy"]):
+    """Mean read energy from VDD and its part in each block branch, in pJ."""
+    currents = ["ivdd"] + [f"i{name}" for name in BRANCHES]
+    waves = Waveforms(vectors, cycles, currents + bit_names("q"))
+    errors, _ = read_results(waves)
+    reads = waves.of_kind("read")
+    if not reads:
+        raise MeasureError("the schedule has no read")
+
+    energies = {name: [] for name in currents}
+    for index, _ in reads:
+        for name in currents:
+            points, current = window(waves.time, *waves.span(index), waves[name])
+            energies[name].append(waves.supply * integral(points, current))
+    means = {name: float(np.mean(values)) * 1e12 for name, values in energies.items()}
+
+    figures = {"errors": errors, "read_energy_pj": means["ivdd"]}
+    for name in BRANCHES:
+        figures[f"{name}_pj"] = means[f"i{name}"]
+    figures["unassigned_pj"] = means["ivdd"] - sum(means[f"i{name}"] for name in BRANCHES)
+    return figures
+
+
 BENCHES = {"march": march, "split": split, "hold": hold, "holdtime": holdtime,
-           "range_change": range_change, "misuse": misuse}
+           "range_change": range_change, "misuse": misuse,
+           "setup": setup, "period": period, "energy": energy}
 
 
 # ----------------------------------------------------------------------------

@@ -181,11 +181,43 @@ def misuse():
     return tuple(schedule.cycles)
 
 
+def timing():
+    """Write, read, write after read and read after write on words 3 and 12,
+    whose addresses differ in every bit. Every read after the first returns
+    the complement of the read before it, so a read that leaves Q alone fails."""
+    schedule = Schedule()
+    schedule.start()
+    schedule.write(3, 0x5555)
+    schedule.write(12, 0xAAAA)
+    schedule.read(3)
+    schedule.read(12)
+    schedule.write(3, 0xAAAA)
+    schedule.write(12, 0x5555)
+    schedule.read(12)
+    schedule.read(3)
+    schedule.idle()
+    return tuple(schedule.cycles)
+
+
+def energy():
+    """Reads that flip every bitline pair and every Q bit."""
+    schedule = Schedule()
+    schedule.start()
+    schedule.write(3, 0x5555)
+    schedule.write(12, 0xAAAA)
+    for _ in range(2):
+        schedule.read(3)
+        schedule.read(12)
+    schedule.idle()
+    return tuple(schedule.cycles)
+
+
 SCHEDULES = {"march": march(), "split": split(), "hold": hold(), "holdtime": holdtime(),
-             "range_change": range_change(), "misuse": misuse()}
+             "range_change": range_change(), "misuse": misuse(),
+             "setup": timing(), "period": timing(), "energy": energy()}
 
 # Benches whose inputs change at the deck parameter tin after the edge
-SWEPT_HOLD = ("holdtime",)
+SWEPT_HOLD = ("holdtime", "setup")
 
 
 # ----------------------------------------------------------------------------

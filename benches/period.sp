@@ -1,0 +1,53 @@
+sram16x16 period: short clock period and clock-high time
+* ============================================================================
+* period.sp : shortest clock period on the whole macro
+* ============================================================================
+* Figures come from benches/measure.py, which reads period.raw. The clock
+* period tcyc and the clock-high time thigh come from the command line.
+* Inputs change 0.3 ns after each edge.
+
+* ----------------------------------------------------------------------------
+* Clock
+* ----------------------------------------------------------------------------
+.param t0 = 5n
+
+.include ../cells/hier/macro.sp
+.include period_stimulus.inc
+
+* ----------------------------------------------------------------------------
+* Supply and loads
+* ----------------------------------------------------------------------------
+Vsup vsup 0 {vdd}
+.include macro_instance.inc
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+.options klu reltol=2e-3 bypass=1
+.tran 100p {tend} 0 250p
+
+.control
+set num_threads=1
+save clk vdd vsup xsram.vdda q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xsram.wl0 xsram.wl1 xsram.wl2 xsram.wl3 xsram.wl4 xsram.wl5 xsram.wl6 xsram.wl7 xsram.wl8 xsram.wl9 xsram.wl10 xsram.wl11 xsram.wl12 xsram.wl13 xsram.wl14 xsram.wl15
+run
+let vdda = v(xsram.vdda)
+let wl0 = v(xsram.wl0)
+let wl1 = v(xsram.wl1)
+let wl2 = v(xsram.wl2)
+let wl3 = v(xsram.wl3)
+let wl4 = v(xsram.wl4)
+let wl5 = v(xsram.wl5)
+let wl6 = v(xsram.wl6)
+let wl7 = v(xsram.wl7)
+let wl8 = v(xsram.wl8)
+let wl9 = v(xsram.wl9)
+let wl10 = v(xsram.wl10)
+let wl11 = v(xsram.wl11)
+let wl12 = v(xsram.wl12)
+let wl13 = v(xsram.wl13)
+let wl14 = v(xsram.wl14)
+let wl15 = v(xsram.wl15)
+write period.raw clk vsup vdd vdda q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+.endc
+
+.end
