@@ -77,8 +77,8 @@ def main(argv):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     # cycle 20 reads address 1 after address 0, so Q0 rises
-    read_cycle(argv[1], "Read of word 1, tt, 1.80 V, normal range", "read_normal.png", 20)
-    read_cycle(argv[2], "Boosted read of word 1, tt, 1.40 V, low range", "read_low.png", 20)
+    read_cycle(argv[1], "Read of word 1, tt, 1.80 V, normal range", "read_normal.png", 21)
+    read_cycle(argv[2], "Boosted read of word 1, tt, 1.40 V, low range", "read_low.png", 21)
     split_curve(argv[3], "split_ss.png")
     return 0
 
