@@ -8,7 +8,11 @@ raises the read margin of the 6T cell (core boosting, after *Parametric Reliabil
 Core Cell Arrays*, section 7.2.3). Writes and standby never see the lift.
 
 Every analog block is hand-written SPICE on nfet_01v8, pfet_01v8 and cap_mim_m3_1. The
-sequencer is SystemVerilog, co-simulated in ngspice through d_cosim.
+replica column, the sense-enable driver and each column's sense amplifier and precharge are
+drawn and simulated in place from their extracted layouts. The sequencer is SystemVerilog,
+co-simulated in ngspice through d_cosim and taken through the stock OpenROAD flow on
+sky130hd. A Python model predicts the bit-fail probability from block simulations at each
+corner.
 
 ## Block diagram
 
@@ -36,44 +40,33 @@ sequencer is SystemVerilog, co-simulated in ngspice through d_cosim.
 
 ## Results
 
-The table below gives the figures of the sign-off runs named in its last column. The datasheet
-in doc/datasheet.md has the rest.
+The table below gives the worst figure of each row of the specification in the CI run of commit 92a109d (`.ci/run` on a clean clone with an empty HOME), whose
+values stand in build/signoff/sram16x16/spec/values.csv. "Macro" figures are transistor
+runs of the whole macro, with the replica column, se_driver, sense_amp and precharge
+simulated from their extracted layouts and the other blocks as schematics with junction
+areas and estimated wire loads. "Model" figures come from the bit-fail model, and "flow"
+figures from OpenSTA on the routed sequencer. The macro ends SIGNOFF OPEN, with only the
+bitline overshoot row open (signoff/pending), and the four drawn blocks end SIGNOFF PASS.
 
-Every figure is from the schematic (transistors with junction areas and estimated wire
-loads) and comes from one CI run of commit 3049709 (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`), whose worst values stand in
-build/signoff/sram16x16/spec/values.csv. The sign-off verdict of that run is SIGNOFF OPEN: every
-row below is met, and the open items are the parts not built yet (signoff/pending).
+| Row | Limit | Worst | Where | Source |
+|-----|-------|-------|-------|--------|
+| function_typical, march_normal, march_low | 0 bits | 0 | every corner, 1.40 to 1.98 V | macro |
+| access_normal | at most 6 ns | 1.636 ns | ss, 1.62 V | macro |
+| access_low (stretch 10 ns) | at most 15 ns | 4.847 ns | ss, 1.40 V | macro |
+| split_mismatch, 50 samples | at least 50 mV | 1414.8 mV | ss, 1.40 V, sample 30 | macro |
+| read_energy | at most 6 pJ | 5.931 pJ | tt, 1.80 V | macro |
+| boost_rail | at most 1.98 V | 1.880 V | ff, 1.60 V | macro |
+| fail_probability | at most 1e-6 | 4.3e-170 | sf, 1.40 V | model |
+| model_split_agreement | at most 15% | 3.55% | sf, 1.40 V | model against macro |
+| vmin_stretch | at most 1.30 V | below 1.10 V | every corner | model |
+| fail_probability_end_of_life | none | 3.9e-167 | sf, 1.40 V | model |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.457 ns, 0.325 ns | ss_n40C_1v40, ff_n40C_1v95 | flow |
+| bitline_max (project row, open) | at most 1.98 V | 2.081 V | fs, 1.98 V | macro |
 
-| Row | Limit | Worst | Where |
-|-----|-------|-------|-------|
-| function_typical, march errors | 0 bits | 0 | tt, 1.80 V |
-| march_normal, march errors | 0 bits | 0 | every corner, 1.62 and 1.98 V |
-| march_low, march errors | 0 bits | 0 | every corner, 1.40 and 1.60 V |
-| access_normal | at most 6 ns | 1.336 ns | ss, 1.62 V |
-| access_low | at most 15 ns | 4.198 ns | ss, 1.40 V |
-| access_low_stretch | at most 10 ns | 4.198 ns | ss, 1.40 V |
-| split_mismatch, 50 samples | at least 50 mV | 1155 mV | ss, 1.40 V, sample 29 |
-| read_energy | at most 6 pJ | 5.533 pJ | tt, 1.80 V |
-| boost_rail | at most 1.98 V | 1.890 V | ff, 1.60 V |
-| lift_min (project) | at least 0.15 V | 0.213 V | ss, 1.40 V |
-| write_lift_max (project) | at most 0.02 V | 2.4 mV | sf, 1.60 V |
-| rest_lift (project) | at most 0.02 V | 0.1 mV | tt, 1.40 V |
-| q_hold_low, q_hold_normal (project) | 0 bits | 0 | every corner, 1.40 V and 1.98 V |
-
-The march at the typical corner, from the same run, gives the figures below at its five supply
-points.
-
-| Supply | Range | Errors | Access | Read energy | Least lift | Write lift |
-|--------|-------|--------|--------|-------------|------------|------------|
-| 1.62 V | normal | 0 | 1.095 ns | 4.43 pJ | | |
-| 1.80 V | normal | 0 | 0.896 ns | 5.53 pJ | | |
-| 1.98 V | normal | 0 | 0.772 ns | 6.78 pJ | | |
-| 1.40 V | low | 0 | 3.071 ns | 5.24 pJ | 0.231 V | 1.3 mV |
-| 1.60 V | low | 0 | 2.244 ns | 6.92 pJ | 0.264 V | 2.0 mV |
-
-The bit-fail model, the sequencer bench, its reset test and flow, the drawn blocks and the
-planted faults are not built yet, so their rows are not measured. The whole `.ci/run` took
-3,563 s of wall time on eight cores.
+The project's own rows (lifts, hold, range changes, cell margins, the drawn blocks' rows) are
+listed with their sources in section 4 of the datasheet (doc/datasheet.md), which has the
+rest of the figures.
 
 ## Use
 
@@ -87,10 +80,26 @@ make          # build the sequencer and run the march at tt at its five supply p
 make check    # the whole CI: build, generated-file check, unit tests, signoff run
 ```
 
-Other targets: `make split` and `make march CORNER=ss` run one bench at one corner, `make test`
-runs the unit tests, `make generated` rewrites the generated netlists and stimulus, `make layout`
-draws the replica column, sense-enable driver, sense amplifier and precharge into build/layout,
-and `make crossings` runs every block bench at the crossing corners outside CI (doc/crossings.md).
+What the two cost on this machine (eight cores, 23 GB) is listed below.
+
+| Command | Wall time | Cores | Memory |
+|---------|-----------|-------|--------|
+| make | about 20 minutes | 5, one a march | about 11.5 GB, 2.3 GB a march |
+| make check | 65 (3,878 s) minutes in that run | 8 | up to about 20 GB, eight whole-macro runs at once |
+
+A whole-macro ngspice run holds about 2.3 GB, so no more than eight may run at once. A run
+that the kernel kills for memory ends with exit -9. `make check` spends most of its time in
+the 21 march runs, of which the ten in the low range take the longest.
+
+Other targets: `make split` and `make march CORNER=ss` run one bench at one corner, `make
+model CORNER=ss` runs the bit-fail model at one corner, `make sequencer` runs the sequencer's
+testbench and reset test, `make flow` its OpenROAD flow (about a minute on two threads),
+`make test` the unit tests, `make generated` rewrites the generated netlists and stimulus,
+`make layout` draws the replica column, sense-enable driver, sense amplifier and precharge into
+build/layout. Two targets run outside CI: `make crossings` runs every block bench at the
+crossing corners (doc/crossings.md, about 45 minutes, one run at a time), and `make
+characterise` the clock, setup and energy searches of the datasheet
+(doc/characterisation_record.md, about 40 minutes, three whole-macro runs at once).
 
 ## Files
 
@@ -98,18 +107,25 @@ and `make crossings` runs every block bench at the crossing corners outside CI (
 |--------|----------|
 | cells/ | one leaf block a file; hier/ holds the column, array and macro levels and the sequencer bridge |
 | rtl/ | sequencer and its co-simulation wrapper |
-| benches/ | ngspice decks, their stimulus and the measurement code |
+| benches/ | ngspice decks, their stimulus, the measurement code and the sequencer's testbenches |
+| model/ | bit-fail model and its block decks |
+| flow/ | OpenROAD configuration, SDC and run script of the sequencer |
 | layout/ | the drawn core, one KLayout script a block group |
 | signoff/ | configuration of the macro and of each drawn block, the copied limits, pending items |
 | crossings/ | configuration and runner of the crossing corners, outside CI |
-| tests/ | unit tests of the measurement code, their inputs in cases/, planted faults in faults/ |
-| doc/ | datasheet, design review, design notes, plots |
+| characterise/ | clock, setup and energy searches for the datasheet, outside CI |
+| tests/ | unit tests, their inputs in cases/, planted faults in faults/ |
+| doc/ | datasheet, design review, design notes, crossing and characterisation records, plots |
 
 cells/row_decoder.sp, cells/hier/column.sp, cells/hier/array.sp and the benches' .inc files are
 typed out by the scripts beside them (cells/gen_row_decoder.py, cells/hier/gen_hier.py,
-benches/pattern.py). CI checks that they equal what the scripts write.
+benches/pattern.py). CI checks that they equal what the scripts write. doc/crossings_record.md
+and doc/characterisation_record.md are written by crossings/report.py and
+characterise/report.py.
 
 ## Tools
 
-ngspice 45 with KLU and the Icarus shim of d_cosim, Icarus Verilog 13, Python 3 with NumPy,
-matplotlib and pytest, and the sky130A kit under PDK_ROOT. .ci/run installs the Python packages.
+ngspice 45 with KLU and the Icarus shim of d_cosim, Icarus Verilog 13, the OpenROAD flow
+scripts under FLOW_HOME with OpenROAD, OpenSTA and Yosys, KLayout's Python module, Python 3
+with NumPy, matplotlib and pytest, and the sky130A kit under PDK_ROOT. .ci/run installs the
+Python packages and stops if a tool or setting is missing.

@@ -177,6 +177,10 @@ vdd=1.40 --at low_range=1`). The narrower isolation pfets leave the precharge re
 0.964 ns at ss against the 1.0 ns row, and 1.091 ns at the ss crossing with cap high, which is
 listed as open.
 
+With the drawn core extracted in place and the tolerances above, the CI run of commit 2b4142d
+(`.ci/run` on a clean clone with an empty HOME, eight cores) took 3,207 s of wall time and
+ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the four drawn blocks.
+
 ## 13. Precharge recovery met only with the schematic sense amplifier
 
 The crossing runs gave a precharge recovery of 1.091 ns at ss, -40 C with cap high, against
@@ -243,6 +247,27 @@ the boosted rail keeps the cell far from its read limit. Neither fails the 1e-6 
 planted fault swaps BL and BLB at the sense amplifier of the column level, which the model
 reports as a negative sense-node split and a probability of 1 at sf.
 
-With the drawn core extracted in place and the tolerances above, the CI run of commit 2b4142d
-(`.ci/run` on a clean clone with an empty HOME, eight cores) took 3,207 s of wall time and
-ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the four drawn blocks.
+## 18. CI time with the model, the sequencer flow and the planted faults
+
+The CI run of commit 92a109d (`.ci/run` on a clean clone with an empty HOME, eight cores)
+took 3,878 s of wall time, against 3,207 s before the bit-fail model, the sequencer's benches
+and flow, and the planted model and logic faults were added. The spec check took 3,567 s and
+the faults 297 s. The macro ended SIGNOFF OPEN with only bitline_max open, and the four drawn
+blocks SIGNOFF PASS. The model takes 106 to 131 s of wall time a corner, the flow about 70 s
+on two threads, and the planted model fault runs the model again at all five corners.
+
+The 21 march runs set the time, and the ten in the low range take the longest. Two cuts of
+the low-range march were measured at tt, 1.40 V on an idle machine (`signoff sim
+signoff/sram16x16.toml march --corner tt --at vdd=1.40 --at low_range=1`):
+
+| Low-range march | CPU | Access | Read energy | Least lift |
+|-----------------|-----|--------|-------------|------------|
+| 20 ns clock, 15 ns high, 250 ps step (as run) | 993.6 s | 3.4249 ns | 5.6931 pJ | 0.2020 V |
+| 15 ns clock, 10 ns high | 941.5 s | 3.4243 ns | 5.6924 pJ | 0.2017 V |
+| 15 ns clock, 10 ns high, 500 ps step | 887.2 s | 3.4275 ns | 5.6943 pJ | 0.2018 V |
+
+The 15 ns clock also held at ss, 1.40 V (access 4.8345 ns, least lift 0.183 V, errors 0).
+Both cuts together save about 11% of a low-range march, or about two minutes of the CI run,
+which would still take over an hour, so neither was adopted and the run stays at about 65
+minutes.
+
