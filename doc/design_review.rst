@@ -46,7 +46,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
        RANGE change inside a run of accesses boosted a 1.98 V supply to about 2.43 V.
      - high
      - LOW samples RANGE at every rising edge and follows it during reset.
-     - sequencer_reset and sequencer_bench (not built yet, listed)
+     - sequencer_reset (0 unknown outputs) and sequencer_bench (0 failures, with RANGE
+       changes at access edges)
    * - 5
      - No locked row failed when the boost did not lift the rail.
      - high
@@ -59,14 +60,14 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - high
      - The model integrates C dV/dt = I(V). RWL carries 28 load gates besides its four
        replica cells.
-     - model_split_agreement (model not built yet, listed)
+     - model_split_agreement (1.39 to 3.55% over the five corners)
    * - 7
      - The clamp never acts on a legal lift, RANGE = 1 at 1.98 V gives about 2.43 V, and a
        plate that never falls kept the rail high into the next write.
      - medium
      - RANGE = 1 above 1.60 V is outside the operating conditions. The header turns on after
        a fixed delay, and low-range writes wait for HEADER_ON.
-     - write_lift_max; the misuse case is not built yet (listed)
+     - write_lift_max; misuse_range_high (2.328 V at ff, 1.98 V, printed)
    * - 8
      - Read pass 2 started at the row where pass 1 ended, so the first read had no Q edge and
        a read that never fired would pass.
@@ -82,8 +83,9 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - 10
      - One slow-corner sequencer delay at every corner hid hold races at ff.
      - medium
-     - READ and WRITE bridges take the fast figure, LOW and BOOST the slow one.
-     - march_normal at ff
+     - READ and WRITE bridges take the fast figure, LOW and BOOST the slow one, both from
+       the routed sequencer's flow.
+     - march_normal at ff; flow (hold slack 0.325 ns at ff_n40C_1v95)
    * - 11
      - The CI time was budgeted at half of a realistic march run time.
      - medium
@@ -100,14 +102,15 @@ severity, the fix or the reason for none, and the test or run that covers it.
        read margin spread.
      - high
      - Cell PD 1.26/0.15, PG 0.64/0.15, PU 0.42/0.15, sense pair 2.0/0.5.
-     - split_mismatch; fail_probability (model not built yet)
+     - split_mismatch; fail_probability (4.3e-170 at sf, the worst corner)
    * - 14
      - With both inputs of the upper predecoder on A3, addresses 4 to 7 alias rows 0 to 3 and
        8 to 11 alias 12 to 15, and the checkerboard still reads back without error.
      - high
      - The march first writes sixteen different words and reads them back, so any two
        addresses on one row give errors.
-     - function_typical, march_normal, march_low; the planted decoder fault is not built yet
+     - function_typical, march_normal, march_low (unique-word pass); no decoder fault is
+       planted
    * - 15
      - BOOST cleared only at the falling clock edge, so a long clock-high time kept the rail
        lifted at rest for most of the cycle, and a stopped clock left it floating.
