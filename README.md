@@ -84,12 +84,14 @@ What the two cost on this machine (eight cores, 23 GB) is listed below.
 
 | Command | Wall time | Cores | Memory |
 |---------|-----------|-------|--------|
-| make | about 20 minutes | 5, one a march | about 11.5 GB, 2.3 GB a march |
-| make check | 65 (3,878 s) minutes in that run | 8 | up to about 20 GB, eight whole-macro runs at once |
+| make | about 17 minutes, set by its longest march (tt, 1.40 V, 994 s alone) | 5, one a march | about 11.5 GB, 2.3 GB a march |
+| make check | about 65 minutes (3,878 s in the CI run above) | 8 | up to about 20 GB, eight whole-macro runs at once |
 
 A whole-macro ngspice run holds about 2.3 GB, so no more than eight may run at once. A run
 that the kernel kills for memory ends with exit -9. `make check` spends most of its time in
-the 21 march runs, of which the ten in the low range take the longest.
+the 21 march runs, of which the ten in the low range take the longest. It is over the hour
+that CI is held to, and the cuts that were measured save about two minutes (design notes,
+section 18).
 
 Other targets: `make split` and `make march CORNER=ss` run one bench at one corner, `make
 model CORNER=ss` runs the bit-fail model at one corner, `make sequencer` runs the sequencer's
