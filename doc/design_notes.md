@@ -271,3 +271,5 @@ Both cuts together save about 11% of a low-range march, or about two minutes of 
 which would still take over an hour, so neither was adopted and the run stays at about 65
 minutes.
 
+The CI run of commit 7341670, which drops an out_of_reach key that the sign-off command reads
+as a list of record files, gave the same values in every row and took 3,870 s.
