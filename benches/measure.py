@@ -165,6 +165,16 @@ def lift_while_selected(waves, kind, pick):
 # Benches
 # ----------------------------------------------------------------------------
 
+def read_energy_pj(waves, name):
+    """Charge of the current trace name over each read cycle, times the
+    supply, averaged over the reads, in pJ."""
+    energies = []
+    for index, _ in waves.of_kind("read"):
+        points, current = window(waves.time, *waves.span(index), waves[name])
+        energies.append(waves.supply * integral(points, current))
+    return float(np.mean(energies)) * 1e12
+
+
 def march(vectors, cycles=pattern.SCHEDULES["march"]):
     names = ["vdd", "vdda", "ivdd"] + bit_names("q") + row_names()
     waves = Waveforms(vectors, cycles, names)
@@ -174,18 +184,13 @@ def march(vectors, cycles=pattern.SCHEDULES["march"]):
 
     rail = window(waves.time, waves.edges[0], waves.time[-1], waves["vdda"])[1]
 
-    energies = []
-    for index, _ in waves.of_kind("read"):
-        points, current = window(waves.time, *waves.span(index), waves["ivdd"])
-        energies.append(waves.supply * integral(points, current))
-
     return {
         "errors": errors,
         "access_ns": float(max(accesses)) * 1e9,
         "rail_max_v": float(np.max(rail)),
         "lift_min_v": lift_while_selected(waves, "read", np.min),
         "write_lift_max_v": lift_while_selected(waves, "write", np.max),
-        "read_energy_pj": float(np.mean(energies)) * 1e12,
+        "read_energy_pj": read_energy_pj(waves, "ivdd"),
     }
 
 
@@ -336,12 +341,7 @@ def energy(vectors, cycles=pattern.SCHEDULES["energy"]):
     if not reads:
         raise MeasureError("the schedule has no read")
 
-    energies = {name: [] for name in currents}
-    for index, _ in reads:
-        for name in currents:
-            points, current = window(waves.time, *waves.span(index), waves[name])
-            energies[name].append(waves.supply * integral(points, current))
-    means = {name: float(np.mean(values)) * 1e12 for name, values in energies.items()}
+    means = {name: read_energy_pj(waves, name) for name in currents}
 
     figures = {"errors": errors, "read_energy_pj": means["ivdd"]}
     for name in BRANCHES:
