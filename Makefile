@@ -52,10 +52,14 @@ generated-check: generated
 # ----------------------------------------------------------------------------
 # Benches, one corner
 # ----------------------------------------------------------------------------
-march: rtl
+# Every target that simulates builds the sequencer, the drawn core and the
+# generated netlists first, so each one works on a fresh clone.
+SIMULATED := rtl layout generated
+
+march: $(SIMULATED)
 	$(SIGNOFF) sim signoff/sram16x16.toml march --corner $(CORNER)
 
-split: rtl
+split: $(SIMULATED)
 	$(SIGNOFF) sim signoff/sram16x16.toml split --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -85,7 +89,7 @@ check: rtl layout generated-check test
 # ----------------------------------------------------------------------------
 # Crossings, outside CI: every block bench once at each crossing corner
 # ----------------------------------------------------------------------------
-crossings: rtl layout
+crossings: $(SIMULATED)
 	status=0; for config in $(CROSSINGS); do \
 	  $(PYTHON) crossings/run.py $$config || status=1; \
 	done; \
@@ -128,7 +132,7 @@ flow:
 # ----------------------------------------------------------------------------
 .PHONY: model
 
-model: rtl
+model: $(SIMULATED)
 	$(SIGNOFF) sim signoff/sram16x16.toml model --corner $(CORNER) --at vdd=1.40
 
 # ----------------------------------------------------------------------------
@@ -137,7 +141,7 @@ model: rtl
 .PHONY: characterise
 
 # Three whole-macro runs at once, about 2.2 GB each
-characterise: rtl layout
+characterise: $(SIMULATED)
 	mkdir -p build/characterise
 	rm -f build/characterise/runs.jsonl
 	status=0; \
