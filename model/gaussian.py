@@ -38,6 +38,21 @@ def log10_tail(x):
     return log_tail(x) / LN10
 
 
+def sigma_distance(log_probability, low=-40.0, high=1.0e4):
+    """The x at which ln Q(x) equals log_probability, by bisection."""
+    if not math.isfinite(log_probability) or log_probability >= 0.0:
+        raise FitError(f"no tail distance for ln P = {log_probability}")
+    if not log_tail(high) < log_probability < log_tail(low):
+        raise FitError(f"ln P = {log_probability:g} lies outside the tails searched")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if log_tail(middle) > log_probability:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def log_either(log_first, log_second):
     """ln(1 - (1 - p1)(1 - p2)) from ln p1 and ln p2."""
     high, low = max(log_first, log_second), min(log_first, log_second)

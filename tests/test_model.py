@@ -50,6 +50,23 @@ def test_tail_of_nan_fails():
         gaussian.log_tail(float("nan"))
 
 
+@pytest.mark.parametrize("x", [-2.0, 0.5, 3.0, 4.7534, 27.7, 100.0])
+def test_sigma_distance_inverts_the_tail(x):
+    assert gaussian.sigma_distance(gaussian.log_tail(x)) == pytest.approx(x, abs=1e-6)
+
+
+def test_sigma_distance_of_known_probabilities():
+    assert gaussian.sigma_distance(math.log(1e-6)) == pytest.approx(4.7534, abs=1e-3)
+    assert gaussian.sigma_distance(math.log(1.3499e-3)) == pytest.approx(3.0, abs=1e-3)
+    assert gaussian.sigma_distance(-169.37 * gaussian.LN10) == pytest.approx(27.7, abs=0.1)
+
+
+@pytest.mark.parametrize("log_probability", [0.0, 1.0, float("nan"), float("-inf"), -1e9])
+def test_sigma_distance_fails_outside_the_tails(log_probability):
+    with pytest.raises(gaussian.FitError):
+        gaussian.sigma_distance(log_probability)
+
+
 def test_either_combines_in_both_orders():
     first, second = math.log(1e-3), math.log(2e-4)
     expected = math.log(1 - (1 - 1e-3) * (1 - 2e-4))
