@@ -27,6 +27,16 @@ class ModelError(Exception):
     pass
 
 
+class InvertedSense(Exception):
+    """The sense-node split at the supply of the row has the wrong sign, so
+    every read resolves the wrong way and the probability is 1 exactly."""
+
+    def __init__(self, supply, sense_split):
+        super().__init__(f"the sense-node split at {supply:.2f} V is {sense_split * 1e3:.1f} mV")
+        self.supply = supply
+        self.sense_split = sense_split
+
+
 # ----------------------------------------------------------------------------
 # Equations
 # ----------------------------------------------------------------------------
@@ -56,6 +66,11 @@ def sense_failure(sense_split, offset_mean, offset_sigma, split_sigma):
     """ln P that the offset beats the sense-node split, worst polarity of the mean."""
     sigma = math.hypot(offset_sigma, split_sigma)
     return gaussian.log_tail((sense_split - abs(offset_mean)) / sigma)
+
+
+def check_sense_sign(supply, sense_split):
+    if not sense_split > 0:
+        raise InvertedSense(supply, sense_split)
 
 
 def margin_failure(mean, sigma):
@@ -160,6 +175,7 @@ def evaluate(setting):
             splits[point.supply] = split
 
         sense = blocks.sense_nodes(runs, rails, loads, predictions, timing)
+        check_sense_sign(points[0].supply, sense[points[0].supply][0])
         offsets = blocks.offsets(runs, loads, timing)
         margins = blocks.noise_margins(runs, rails, margin_function(setting.root))
         spreads = blocks.cell_spread(runs, rails)
@@ -291,6 +307,21 @@ def report(setting, points, results, transistor, cpu, elapsed):
     return lines
 
 
+def inverted_report(setting, inverted):
+    """Figures of a corner whose sense amplifiers resolve every read the wrong
+    way. The mismatch runs and the whole-macro split are not made."""
+    return [
+        f"# corner {setting.corner}, {setting.temp:g} C, {inverted.supply:.2f} V",
+        f"# {inverted}: every read resolves the wrong way, so the bit-fail",
+        "# probability is 1 and the offset, noise-margin and split runs were stopped.",
+        "",
+        "# figures below come from the bit-fail model",
+        f"fail_probability = {gaussian.scientific(0.0)}",
+        "log10_fail_probability = 0.000",
+        f"sense_split_mv = {inverted.sense_split * 1e3:.2f}",
+    ]
+
+
 def main():
     began = clock.time()
     try:
@@ -298,6 +329,8 @@ def main():
         points, results, transistor, cpu = evaluate(setting)
         write_curve(setting.folder / "model_curve.csv", results)
         lines = report(setting, points, results, transistor, cpu, clock.time() - began)
+    except InvertedSense as inverted:
+        lines = inverted_report(setting, inverted)
     except (ModelError, *FAILURES) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -377,3 +378,26 @@ def test_split_deck_has_no_mismatch_and_stops_after_the_read(tmp_path):
     assert f".tran 100p {{t0+{index}*tcyc+thigh}} 0 250p" in text
     assert f".include {Setting.header}" in text.splitlines()[1]
     assert "$ROOT" not in (tmp_path / "hier" / "sequencer.sp").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Inverted sense path
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("split", [-0.25, 0.0, float("nan")])
+def test_wrong_signed_sense_split_stops_the_model(split):
+    with pytest.raises(bitfail.InvertedSense):
+        bitfail.check_sense_sign(1.40, split)
+
+
+def test_right_signed_sense_split_goes_on():
+    bitfail.check_sense_sign(1.40, 0.001)
+
+
+def test_inverted_report_gives_probability_one():
+    setting = types.SimpleNamespace(corner="sf", temp=125.0)
+    lines = bitfail.inverted_report(setting, bitfail.InvertedSense(1.40, -0.3124))
+    figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("#"))
+    assert float(figures["fail_probability"]) == 1.0
+    assert float(figures["log10_fail_probability"]) == 0.0
+    assert float(figures["sense_split_mv"]) == pytest.approx(-312.4)
