@@ -318,6 +318,7 @@ def inverted_report(setting, inverted):
         "# figures below come from the bit-fail model",
         f"fail_probability = {gaussian.scientific(0.0)}",
         "log10_fail_probability = 0.000",
+        f"fail_probability_eol = {gaussian.scientific(0.0)}",
         f"sense_split_mv = {inverted.sense_split * 1e3:.2f}",
     ]
 

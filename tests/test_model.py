@@ -400,4 +400,5 @@ def test_inverted_report_gives_probability_one():
     figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("#"))
     assert float(figures["fail_probability"]) == 1.0
     assert float(figures["log10_fail_probability"]) == 0.0
+    assert float(figures["fail_probability_eol"]) == 1.0
     assert float(figures["sense_split_mv"]) == pytest.approx(-312.4)
