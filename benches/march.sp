@@ -32,10 +32,14 @@ Vsup vsup 0 {vdd}
 
 .control
 set num_threads=1
-save clk vdd vsup vsup#branch xsram.vdda q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xsram.wl0 xsram.wl1 xsram.wl2 xsram.wl3 xsram.wl4 xsram.wl5 xsram.wl6 xsram.wl7 xsram.wl8 xsram.wl9 xsram.wl10 xsram.wl11 xsram.wl12 xsram.wl13 xsram.wl14 xsram.wl15
+save clk vdd vsup vsup#branch xsram.vdda xsram.xarray.bl0 xsram.xarray.blb0 xsram.rbl xsram.se q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xsram.wl0 xsram.wl1 xsram.wl2 xsram.wl3 xsram.wl4 xsram.wl5 xsram.wl6 xsram.wl7 xsram.wl8 xsram.wl9 xsram.wl10 xsram.wl11 xsram.wl12 xsram.wl13 xsram.wl14 xsram.wl15
 run
 let vdda = v(xsram.vdda)
 let ivdd = -i(vsup)
+let bl0 = v(xsram.xarray.bl0)
+let blb0 = v(xsram.xarray.blb0)
+let rbl = v(xsram.rbl)
+let se = v(xsram.se)
 let wl0 = v(xsram.wl0)
 let wl1 = v(xsram.wl1)
 let wl2 = v(xsram.wl2)
@@ -52,7 +56,7 @@ let wl12 = v(xsram.wl12)
 let wl13 = v(xsram.wl13)
 let wl14 = v(xsram.wl14)
 let wl15 = v(xsram.wl15)
-write march.raw clk vsup vdd vdda ivdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+write march.raw clk vsup vdd vdda ivdd bl0 blb0 rbl se q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 .endc
 
 .end

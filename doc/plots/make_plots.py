@@ -20,6 +20,9 @@ import rawfile  # noqa: E402
 
 OUT = Path(__file__).parent
 
+# Time after the edge shown for each read plot
+READ_WINDOW = {"read_normal.png": 3e-9, "read_low.png": 6e-9}
+
 
 def rising_edges(time, clock, level):
     above = clock > level
@@ -27,24 +30,28 @@ def rising_edges(time, clock, level):
 
 
 def read_cycle(path, title, name, cycle_index):
-    waves = rawfile.read(path, ["time", "clk", "vsup", "vdda", "wl0", "wl1", "q0", "q1"])
+    names = ["time", "clk", "vsup", "vdda", "wl0", "wl1", "bl0", "blb0", "rbl", "se", "q0"]
+    waves = rawfile.read(path, names)
     time = waves["time"]
     level = waves["vsup"].mean() / 2
     edges = rising_edges(time, waves["clk"], level)
-    start, stop = edges[cycle_index] - 1e-9, edges[cycle_index + 1]
+    start, stop = edges[cycle_index] - 0.5e-9, edges[cycle_index] + READ_WINDOW[name]
     keep = (time >= start) & (time <= stop)
     t_ns = (time[keep] - edges[cycle_index]) * 1e9
 
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axis.plot(t_ns, waves["clk"][keep], label="CLK")
-    axis.plot(t_ns, np.maximum(waves["wl0"], waves["wl1"])[keep], label="WL")
-    axis.plot(t_ns, waves["vdda"][keep], label="VDDA")
-    axis.plot(t_ns, waves["q0"][keep], label="Q0")
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    traces = (("clk", "CLK"), ("wl", "WL1"), ("bl0", "BL0"), ("blb0", "BLB0"), ("rbl", "RBL"),
+              ("se", "SE"), ("q0", "Q0"))
+    for key, label in traces:
+        values = np.maximum(waves["wl0"], waves["wl1"]) if key == "wl" else waves[key]
+        axis.plot(t_ns, values[keep], label=label)
+    if name == "read_low.png":
+        axis.plot(t_ns, waves["vdda"][keep], label="VDDA", linestyle="--")
     axis.set_xlabel("time from the rising clock edge (ns)")
     axis.set_ylabel("V")
     axis.set_title(title)
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower right", fontsize=8)
+    axis.legend(loc="center right", fontsize=7)
     figure.tight_layout()
     figure.savefig(OUT / name)
     plt.close(figure)
@@ -76,7 +83,7 @@ def main(argv):
     if len(argv) != 4:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    # cycle 20 reads address 1 after address 0, so Q0 rises
+    # cycle 21 reads word 1 (0x5555) after word 0 (0xAAAA), so Q0 rises
     read_cycle(argv[1], "Read of word 1, tt, 1.80 V, normal range", "read_normal.png", 21)
     read_cycle(argv[2], "Boosted read of word 1, tt, 1.40 V, low range", "read_low.png", 21)
     split_curve(argv[3], "split_ss.png")
