@@ -107,7 +107,6 @@ def split():
     schedule.write(5, 0x5555)
     schedule.read(5)
     schedule.idle()
-    schedule.idle()
     return tuple(schedule.cycles)
 
 

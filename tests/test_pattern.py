@@ -124,7 +124,7 @@ def test_holdtime_toggles_every_input():
 
 def test_split_and_hold_order():
     kinds = [cycle.kind for cycle in pattern.SCHEDULES["split"]]
-    assert kinds == ["reset", "reset", "idle", "write", "read", "idle", "idle"]
+    assert kinds == ["reset", "reset", "idle", "write", "read", "idle"]
 
     cycles = pattern.SCHEDULES["hold"]
     steps = [(cycle.kind, cycle.address, cycle.long) for cycle in cycles[3:8]]
