@@ -173,8 +173,10 @@ Cseb SEB 0 12f
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
+* A 20 ps maximum step in place of the 5 ps print step takes 0.44 of the CPU
+* and moves every delay by under 1.5 ps (design notes, section 19).
 .options klu
-.tran 5p 8n
+.tran 5p 8n 0 20p
 
 .control
 set num_threads=1
