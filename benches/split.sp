@@ -35,9 +35,8 @@ Vsup vsup 0 {vdd}
 * A relative tolerance of 2e-3 with device bypass takes 0.72 of the CPU of the
 * defaults on the full march and moves the access time by under 1%.
 * A node tolerance of 0.1 mV and a current tolerance of 1 nA cut the Newton
-* iterations of a mismatch sample by a third, for 0.76
-* of the CPU, and leave both splits within 0.7% of a reltol 1e-3 reference
-* (design notes, section 19).
+* iterations of a mismatch sample by a third, for 0.76 of the CPU, and leave
+* both splits within 0.7% of a reltol 1e-3 reference (design notes, section 19).
 .options klu reltol=2e-3 bypass=1 vntol=1e-4 abstol=1e-9
 .tran 100p {tend} 0 250p
 
