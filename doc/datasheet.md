@@ -363,13 +363,38 @@ on the boosted rail lies 28 to 35 of its sigmas from zero. The probability is fa
 The curve below gives log10 P against supply from the same runs (doc/plots/model_plots.py).
 P stays below 1e-6 at every corner down to 1.10 V, the lowest supply of the sweep, so vmin
 lies below 1.10 V, and the stretch row's 1.30 V is met. The model says nothing of the
-circuits' timing at those supplies, which no transistor bench has run below 1.40 V.
+circuits' timing at those supplies, which the march probes at the end of this section cover.
 
 ![Bit-fail probability against supply](plots/bitfail_curve.png)
 
 The model covers the sense-amplifier offset, the split spread from the cell read current and
 the read noise margin. It leaves out write failure, leakage and retention, timing failures of
 the decoder and control, and the sense amplifier's resolve time.
+
+The march itself was run below the low range at the two corners that bound it, outside CI, to
+show where the circuits' timing ends operation before the cells do. Each probe is one run of
+the whole-macro march in the low range (`signoff sim signoff/sram16x16.toml march --corner C
+--at vdd=V --at low_range=1`, commit dfe06a3, with 15 ns of clock high and 5 ns of clock low).
+The results are listed below.
+
+| Corner | Supply | Bit errors | Read access | Least lift | CPU |
+|--------|--------|------------|-------------|------------|-----|
+| ss, -40 C | 1.30 V | 0 | 6.68 ns | 0.168 V | 607 s |
+| ss, -40 C | 1.25 V | 0 | 8.22 ns | 0.159 V | 655 s |
+| ss, -40 C | 1.20 V | 272 | | | 467 s |
+| sf, 125 C | 1.30 V | 0 | 3.72 ns | 0.198 V | 590 s |
+| sf, 125 C | 1.20 V | 0 | 4.56 ns | 0.181 V | 536 s |
+| sf, 125 C | 1.10 V | 0 | 5.85 ns | 0.166 V | 572 s |
+| sf, 125 C | 1.00 V | 0 | 8.10 ns | 0.149 V | 526 s |
+| sf, 125 C | 0.90 V | 504 | | | 364 s |
+
+With 5 ns of clock low the march reads correctly down to 1.25 V at ss, -40 C and down to
+1.00 V at sf, 125 C, against a model vmin below 1.10 V at every corner. At both corners the
+input latches set the limit, not the cells or the sense amplifiers. A write wordline ends at
+the falling clock edge, and the latches reopen only once the dummy row is down, so after a
+write they are open only for what is left of the clock-low time. At ss, 1.20 V they reopen
+0.19 ns before the next edge, the address latch cannot load a new address and a read after a
+write never starts (design notes, section 22). Operation below 1.40 V is not specified.
 
 ## 8. Curves
 

@@ -273,3 +273,39 @@ minutes.
 
 The CI run of commit 7341670, which drops an out_of_reach key that the sign-off command reads
 as a list of record files, gave the same values in every row and took 3,870 s.
+
+## 22. Input latches after a write below 1.40 V
+
+The low-range march was run below the range at ss, -40 C and sf, 125 C, outside CI, on commit
+dfe06a3 (`signoff sim signoff/sram16x16.toml march --corner ss --at vdd=1.20 --at low_range=1`,
+and the same for each corner and supply of the last table of section 7 of the datasheet). At ss,
+1.20 V no latch node could rise after a write. A write wordline ends at the falling clock
+edge, and OPEN rises only once CLK is low and WL_OFF is high. From the falling edge WLEN_N
+rose after 0.85 ns, the wordline and the dummy row were down after 1.84 ns, WL_OFF rose after
+2.47 ns through its 0.42 um pull-up, OPEN rose after 4.06 ns (to 1.06 V only) and OPEN_N fell
+after 4.81 ns, which left 0.19 ns before the next edge. The address latch node reached 0.52 V,
+so every write of the first March element landed on word 0. The read and boost latch nodes
+reached 0.91 V as OPEN closed and were pulled back by the feedback, so each read after a
+write raised no wordline, fired no boost and left Q at its power-up 0. Reads after reads
+passed with 148 to 152 mV of lift, because SE ends those wordlines before the clock falls.
+This is the failure that an earlier probe had seen as reads returning 0 with no lift.
+
+The same chain, from the falling edge to the settled address latch node, takes 3.49 ns at
+ss, 1.30 V, 4.31 ns at ss, 1.25 V and 4.17 ns at sf, 1.00 V. At sf, 0.90 V OPEN peaks at
+0.63 V and the latches never reopen. The slow stages are the wordline fall, the WL_OFF
+pull-up, the OPEN pull-up and the OPEN_N inverter. No change was made, because the macro is
+specified from 1.40 V, where the chain leaves more than 3 ns of the 5 ns clock-low time. A
+supply extension below 1.40 V would start with this path.
+
+## 23. Make targets on a fresh clone
+
+`make`, `make split` and `make model` depended on the sequencer but not on the drawn core, so
+on a fresh clone `signoff sim` stopped on a missing build/layout/se_driver.gds and every row
+was not measured. CI passed only because `make check` draws the layout first. Every target
+that simulates now depends on rtl, layout and generated. tests/test_makefile.py copies the
+tracked files into a folder without build/, runs `make -n` for all, march, split, model,
+characterise, crossings and check, and fails if a simulation line comes before the lines that
+build the sequencer, draw the layout and write the generated files. Run against the Makefile
+of commit 5664843 it failed for six targets: all, march, split and model simulated before
+building layout and the generated files, characterise and crossings before the generated
+files, and check passed.
