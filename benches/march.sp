@@ -23,12 +23,15 @@ Vsup vsup 0 {vdd}
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* Every input edge is a source breakpoint, so a maximum step of two and a
-* half edge times still resolves the edges and saves a third of the points.
-* A relative tolerance of 2e-3 with device bypass takes 0.72 of the CPU of the
-* defaults on the full march and moves the access time by under 1%.
-.options klu reltol=2e-3 bypass=1
-.tran 100p {tend} 0 250p
+* The truncation error bounds the step through each access, so a 1 ns maximum
+* step only thins the idle stretches. A relative tolerance of 3e-3 with device
+* bypass and Newton floors of 1 mV and 1 nA takes 0.7 of the Newton iterations
+* and of the CPU of 2e-3 with bypass at 250 ps, and keeps the access
+* within 1.9% of a run at 1e-3 without bypass at 100 ps. Leave trtol at the 1
+* that the XSPICE bridges force, because 2 already moves the low-range access
+* by 3%.
+.options klu reltol=3e-3 bypass=1 vntol=1e-3 abstol=1e-9
+.tran 100p {tend} 0 1n
 
 .control
 set num_threads=1
