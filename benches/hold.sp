@@ -29,9 +29,10 @@ Vsup vsup 0 {vdd}
 * ----------------------------------------------------------------------------
 * The source corners are breakpoints, so a 1 ns maximum step still resolves
 * every 100 ps edge and keeps the long idle stretches cheap.
-* A relative tolerance of 2e-3 with device bypass takes 0.72 of the CPU of the
-* defaults on the full march and moves the access time by under 1%.
-.options klu reltol=2e-3 bypass=1
+* The march's tolerances (reltol 3e-3, bypass, Newton floors of 1 mV and 1 nA)
+* take 0.77 of the CPU of reltol 2e-3 here and move the rest lift by 23 uV
+* against a run at 1e-3 without bypass at 100 ps (design notes, section 19).
+.options klu reltol=3e-3 bypass=1 vntol=1e-3 abstol=1e-9
 .tran 100p {tend} 0 1n
 
 .control

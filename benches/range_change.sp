@@ -26,8 +26,11 @@ sram16x16 range_change: RANGE changed at idle edges
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-.options klu reltol=2e-3 bypass=1
-.tran 100p {tend} 0 250p
+* The march's tolerances and maximum step take 0.64 of the CPU of reltol 2e-3
+* at 250 ps here and move the highest rail by 0.9 mV against a run at 1e-3
+* without bypass at 100 ps (design notes, section 19).
+.options klu reltol=3e-3 bypass=1 vntol=1e-3 abstol=1e-9
+.tran 100p {tend} 0 1n
 
 .control
 set num_threads=1
