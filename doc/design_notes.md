@@ -309,3 +309,112 @@ build the sequencer, draw the layout and write the generated files. Run against 
 of commit 5664843 it failed for six targets: all, march, split and model simulated before
 building layout and the generated files, characterise and crossings before the generated
 files, and check passed.
+
+## 19. CI within 30 minutes
+
+The CI run of commit 5664843 (`.ci/run` on a clean clone with an empty HOME, timed with
+/usr/bin/time) took 3,230 s of wall time and 24,463 s of CPU on eight cores, so on a machine
+with two cores it would run past CI's two hours. The cost of each part is listed below. Each
+CPU figure is one run of that bench on this machine at the corner named, times the run count
+of `signoff run`. The two march figures are single runs of commit 5664843 at tt, and the
+others were taken on commit dfe06a3, whose benches other than the march are those of 5664843.
+The sum lies 1.1% under the measured total.
+
+| Part | Runs | CPU a run | CPU |
+|------|------|-----------|-----|
+| march, normal range, 100 cycles | 11 | 685 s (tt, 1.80 V) | 7,535 s |
+| march, low range, 100 cycles | 10 | 877 s (tt, 1.40 V) | 8,770 s |
+| split, 50 mismatch samples | 50 | 65 s (ss, 1.40 V) | 3,270 s |
+| hold | 10 | 104 s (ss, 1.40 V) and 80 s (tt, 1.98 V) | 920 s |
+| range_change | 5 | 139 s (tt) | 695 s |
+| holdtime | 5 | 72 s (ff) | 360 s |
+| cycles | 1 | 189 s (fs) | 189 s |
+| misuse | 1 | 71 s (ff) | 71 s |
+| bitcell_read, bitcell_write, boost | 157 | | 108 s |
+| model | 5 | 127 s (ss) | 637 s |
+| planted model fault, model rerun at each corner | 5 | 127 s | 637 s |
+| other planted faults (boost, sequencer; the layout fault is in sense_amp) | 2 | | 3 s |
+| replica_column configuration | | | 597 s |
+| sense_amp configuration, with its layout fault | | | 287 s |
+| se_driver and precharge configurations | | | 44 s |
+| sequencer bench, reset test and flow | 3 | | 61 s |
+| unit tests | | | 10 s |
+| sum | | | 24,194 s |
+
+The march is two thirds of it. Each lever below was measured with an accuracy table against a
+tight run, at reltol 1e-3 without bypass at a maximum step of 100 ps, with trtol at the 1 that
+the XSPICE bridges force. The acceptance was access within 2%, read energy within 1%, least
+lift within 5 mV and no errors, at tt, 1.80 V in the normal range and tt, 1.40 V in the low
+range (`signoff sim signoff/sram16x16.toml march --corner tt --at vdd=V --at low_range=R`).
+
+The march now runs as three March elements, up(w checkerboard), up(r checkerboard,
+w inverse), down(r inverse): 64 accesses and 68 cycles with reset and idle, against 96
+accesses and 100 cycles. Every read after the first returns the complement of the read
+before it, so every Q bit is timed at every read. A read of the second element follows the
+write of every lower word with its inverse, so two addresses that reach one row read back
+wrong, which tests/test_pattern.py checks for every pair of addresses. The cut took a march
+from 685 to 465 s at tt, 1.80 V and from 877 to 574 s at tt, 1.40 V. The figures change with
+the pattern, because every Q bit now toggles at every read (read energy 5.931 to 6.012 pJ at
+tt, 1.80 V).
+
+The simulator settings of the march were then measured on the new pattern, as listed below.
+CPU varied by up to 20% between identical runs with the load of the machine, so the Newton
+iteration count is given as the steadier measure.
+
+| Settings | CPU, 1.80 V | Iterations | Access | Energy | CPU, 1.40 V | Iterations | Access | Energy | Least lift |
+|----------|-------------|------------|--------|--------|-------------|------------|--------|--------|------------|
+| tight reference | 744 s | | 1.0430 ns | 6.0153 pJ | 1,051 s | | 3.3928 ns | 5.7416 pJ | 0.2019 V |
+| reltol 2e-3, bypass, 250 ps (before) | 465 to 623 s | 47,766 | +0.21% | -0.05% | 574 to 705 s | 61,428 | +1.08% | -0.05% | -0.2 mV |
+| xtrtol 2 | 380 s | | +0.97% | +0.09% | 488 s | | +3.30% | -0.01% | -0.5 mV |
+| xtrtol 3 | 362 s | | +1.00% | +0.20% | 477 s | | +4.98% | +0.14% | -1.1 mV |
+| reltol 5e-3 | 391 s | 36,210 | +0.96% | -0.02% | 486 s | | +3.04% | -0.01% | -0.3 mV |
+| reltol 3e-3 | | | | | 554 s | 55,962 | +1.40% | +0.01% | -0.3 mV |
+| chgtol 1e-13 | | | | | 423 s | 38,718 | +8.52% | +0.64% | -3.2 mV |
+| 500 ps maximum step | 500 s | 45,302 | +0.12% | -0.05% | 597 s | 55,932 | +0.95% | +0.03% | +0.1 mV |
+| 1 ns maximum step | | | | | 516 s | 53,450 | +1.02% | +0.02% | +0.1 mV |
+| vntol 1e-4, abstol 1e-10 | 464 s | 45,424 | +0.09% | +0.14% | 571 s | 56,662 | +0.95% | 0.00% | +1.0 mV |
+| vntol 1e-3, abstol 1e-9, 1 ns | 414 s | 39,957 | +0.35% | +0.23% | 433 s | 48,409 | +1.11% | +0.10% | +1.1 mV |
+| reltol 3e-3, vntol 1e-3, abstol 1e-9, 1 ns (adopted) | 316 to 426 s | 35,059 | +0.65% | +0.22% | 378 to 501 s | 43,422 | +1.83% | +0.19% | +1.3 mV |
+
+The adopted settings were also run at ss, 1.40 V, -40 C, where the reference gave 4.7911 ns,
+5.4601 pJ and 0.1833 V in 1,461 s. They gave +1.84%, +0.43% and +2.0 mV in 552 s, against
++1.25%, +0.03% and 0.0 mV in 805 s before. They take 0.71 to 0.73 of the Newton iterations.
+Their access error lies close to the 2% bar, because in the low range the wordline waits
+about 2 ns for the boost block, and the truncation error of that wait sets the access error.
+An xtrtol of 2 or 3, a reltol of 5e-3 and a chgtol of 1e-13 all loosen the step control and
+moved the low-range access by 3 to 8.5%, so none was kept. xtrtol is read as a whole number,
+so 2 is the least loosening it allows, and `.options trtol` alone does nothing in these decks.
+
+The other benches were measured the same way at the corner of their worst figure, as listed
+below. The hold and range_change benches take the march's settings, the split deck takes only
+the Newton floors, and the replica bench takes a 20 ps maximum step in place of the 5 ps that
+its print step implied.
+
+| Bench, point | Settings | CPU | Figures |
+|--------------|----------|-----|---------|
+| split, ss, 1.40 V, sample 1 | tight reference | 120 s | split 1430.6 mV, sense split 349.2 mV, 0 errors |
+| | reltol 2e-3, bypass, 250 ps (before) | 81 s | 1431.4 mV (+0.05%), 344.1 mV (-1.5%), 0 |
+| | and vntol 1e-4, abstol 1e-9 (adopted) | 62 s | 1431.1 mV (+0.04%), 347.0 mV (-0.6%), 0 |
+| hold, ss, 1.40 V | tight reference | 611 s | rest lift 74.1 uV, 0 and 0 bits |
+| | reltol 2e-3, bypass, 1 ns (before) | 123 s | 78.0 uV, 0 and 0 |
+| | march settings (adopted) | 95 s | 97.3 uV, 0 and 0 |
+| range_change, ff, 1.60 V | tight reference | 298 s | rail 1.88005 V, 0 errors |
+| | reltol 2e-3, bypass, 250 ps (before) | 165 s | 1.87995 V, 0 |
+| | march settings (adopted) | 105 s | 1.88095 V, 0 |
+| replica, ss, 1.40 V, 10 samples and two nominal runs | 5 ps step (before) | 117 s | RWL to SE sigma 21.2 ps, RBL to SE 469.9 to 508.5 ps |
+| | 20 ps maximum step (adopted) | 51 s | 21.1 ps, 470.5 to 509.1 ps, every delay within 1.5 ps |
+| sense_amp, ss, 10 samples and two nominal runs | 10 ps step | 48 s | offset sigma 10.28 mV, resolve 0.1805 ns |
+| | 25 ps maximum step (not kept) | 43 s | 10.30 mV, 0.1796 ns |
+
+The split schedule also lost its second idle cycle, which only followed the read. The split
+is taken at SE within the read cycle, so the figures are those of the longer run. The
+holdtime bench was left at its settings, because its hold_margin row looks for races of a
+fraction of a nanosecond, and cycles and misuse run once each. The sense amplifier's maximum
+step saved 11% only, so it was not kept.
+
+The planted model fault swaps BL and BLB at the sense amplifier and reran the whole model at
+every corner. The model now stops once the sense-node split at the supply of the row has the
+wrong sign, where every read resolves the wrong way and the bit-fail probability is 1
+exactly, and prints that probability without the mismatch runs and the whole-macro split.
+The fault's run at sf fell from 127 s to 53 s of CPU and still fails fail_probability with 1.
+The order in which runs start is not a setting of the sign-off command.
