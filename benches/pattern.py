@@ -27,6 +27,12 @@ HERE = Path(__file__).resolve().parent
 # Data words
 # ----------------------------------------------------------------------------
 
+def unique_word(address):
+    low = address & 0xF
+    high = ~address & 0xF
+    return low | high << 4 | low << 8 | high << 12
+
+
 def checkerboard(address):
     return sum(((address + bit) % 2) << bit for bit in range(BITS))
 
@@ -82,19 +88,21 @@ class Schedule:
 
 
 def march():
-    """March elements: up(w checkerboard), up(r checkerboard, w inverse),
-    down(r inverse). Every read of the second element follows a write of
-    every lower word, so two addresses that reach one row read back wrong."""
+    """March elements: up(w unique), up(r unique, w checkerboard),
+    down(r checkerboard, w inverse), up(r inverse)."""
     schedule = Schedule()
     schedule.start()
     words = range(WORDS)
 
     for address in words:
-        schedule.write(address, checkerboard(address))
+        schedule.write(address, unique_word(address))
     for address in words:
         schedule.read(address)
-        schedule.write(address, invert(checkerboard(address)))
+        schedule.write(address, checkerboard(address))
     for address in reversed(words):
+        schedule.read(address)
+        schedule.write(address, invert(checkerboard(address)))
+    for address in words:
         schedule.read(address)
 
     schedule.idle()

@@ -157,25 +157,21 @@ def test_march_access_worst_bit(bit_order):
 
 
 def test_march_first_read_checks_level_only():
-    vectors = march_vectors(initial=pattern.checkerboard(0))
+    vectors = march_vectors(initial=pattern.unique_word(0))
     assert measure.march(vectors)["errors"] == 0
 
 
 def test_march_stuck_bit():
-    # Every read of the march changes every bit, so a stuck bit misses its
-    # edge in every read and leaves no read to time.
     stuck = 3
-    with pytest.raises(measure.MeasureError, match=f"{len(READS)} bit errors"):
-        measure.march(march_vectors(stuck=stuck))
-
-
-def test_march_stuck_bit_counted_once_a_read():
-    # late past the next edge in the odd reads of the second element, each
-    # followed by a write cycle
-    late = lambda read, bit: bit == 3 and read < 16 and read % 2
-    figures = measure.march(march_vectors(delay=lambda read, bit: 12 * NS if late(read, bit) else 2 * NS))
-    assert figures["errors"] == 8
-    assert figures["access_ns"] == pytest.approx(2.0, abs=1e-9)
+    expected = 0
+    previous = None
+    for index in READS:
+        bit = MARCH[index].expect >> stuck & 1
+        changed = previous is not None and previous != bit
+        expected += bit == 1 or changed
+        previous = bit
+    figures = measure.march(march_vectors(stuck=stuck))
+    assert figures["errors"] == expected > 0
 
 
 def test_march_late_bits_are_errors_and_not_timed():

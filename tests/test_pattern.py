@@ -23,6 +23,14 @@ LOW_RANGE = 1
 # Data words and schedules
 # ----------------------------------------------------------------------------
 
+def test_unique_words_are_distinct():
+    words = [pattern.unique_word(address) for address in range(16)]
+    assert len(set(words)) == 16
+    assert words[0] == 0xF0F0
+    assert words[5] == 0xA5A5
+    assert words[15] == 0x0F0F
+
+
 def test_checkerboard():
     assert [pattern.checkerboard(address) for address in range(4)] == [0xAAAA, 0x5555] * 2
     assert pattern.invert(0xAAAA) == 0x5555
@@ -43,7 +51,7 @@ def test_expected_words_follow_write_history(bench):
 
 def test_march_order():
     cycles = pattern.SCHEDULES["march"]
-    assert len(cycles) == 68
+    assert len(cycles) == 100
     assert [cycle.kind for cycle in cycles[:3]] == ["reset", "reset", "idle"]
     assert cycles[-1].kind == "idle"
 
@@ -51,21 +59,19 @@ def test_march_order():
     steps = [(cycle.kind, cycle.address) for cycle in cycles[3:-1]]
     expected = [("write", a) for a in words]
     expected += [step for a in words for step in (("read", a), ("write", a))]
-    expected += [("read", a) for a in reversed(words)]
+    expected += [step for a in reversed(words) for step in (("read", a), ("write", a))]
+    expected += [("read", a) for a in words]
     assert steps == expected
 
     writes = [(cycle.address, cycle.data) for cycle in cycles if cycle.kind == "write"]
-    assert writes[:16] == [(a, pattern.checkerboard(a)) for a in words]
-    assert writes[16:] == [(a, pattern.checkerboard(a) ^ 0xFFFF) for a in words]
+    assert writes[:16] == [(a, pattern.unique_word(a)) for a in words]
+    assert writes[16:32] == [(a, pattern.checkerboard(a)) for a in words]
+    assert writes[32:] == [(a, pattern.checkerboard(a) ^ 0xFFFF) for a in reversed(words)]
 
     reads = [cycle.expect for cycle in cycles if cycle.kind == "read"]
-    assert reads[:16] == [pattern.checkerboard(a) for a in words]
-    assert reads[16:] == [pattern.checkerboard(a) ^ 0xFFFF for a in reversed(words)]
-
-
-def test_march_reads_change_every_bit():
-    reads = [cycle.expect for cycle in pattern.SCHEDULES["march"] if cycle.kind == "read"]
-    assert all(before ^ after == 0xFFFF for before, after in zip(reads, reads[1:]))
+    assert reads[:16] == [pattern.unique_word(a) for a in words]
+    assert reads[16:32] == [pattern.checkerboard(a) for a in reversed(words)]
+    assert reads[32:] == [pattern.checkerboard(a) ^ 0xFFFF for a in words]
 
 
 def read_errors(cycles, row_of):
@@ -145,7 +151,7 @@ def test_time_expressions():
     edges, end = pattern.edge_instants(pattern.SCHEDULES["march"])
     assert edges[12].shifted(300).expression() == "{t0+12*tcyc+0.3n}"
     assert edges[0].shifted(-50).expression() == "{t0-0.05n}"
-    assert end.expression() == "{t0+68*tcyc}"
+    assert end.expression() == "{t0+100*tcyc}"
 
     edges, _ = pattern.edge_instants(pattern.SCHEDULES["holdtime"])
     assert edges[2].plus("tin").shifted(-50).expression() == "{t0+2*tcyc+tin-0.05n}"
