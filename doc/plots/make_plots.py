@@ -83,7 +83,7 @@ def main(argv):
     if len(argv) != 4:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    # cycle 21 reads word 1 (0x5555) after word 0 (0xAAAA), so Q0 rises
+    # cycle 21 reads word 1 (0xE1E1) after word 0 (0xF0F0), so Q0 rises
     read_cycle(argv[1], "Read of word 1, tt, 1.80 V, normal range", "read_normal.png", 21)
     read_cycle(argv[2], "Boosted read of word 1, tt, 1.40 V, low range", "read_low.png", 21)
     split_curve(argv[3], "split_ss.png")
