@@ -7,8 +7,9 @@ sram16x16 design review
 
 The architecture was read against the specification by reviewers who had no part in it,
 and each finding below was worked through a concrete case before the architecture was
-fixed. Cases 14 to 18 came from a second reading of it, and cases 19 to 23 from the review
-of the first whole macro, with a short whole-macro probe at four crossings. The table gives the failing case, its
+fixed. Cases 14 to 18 came from a second reading of it, cases 19 to 23 from the review
+of the first whole macro, with a short whole-macro probe at four crossings, and cases 24 to
+30 from the review of the drawn core, the model and the logic. The table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -183,6 +184,71 @@ severity, the fix or the reason for none, and the test or run that covers it.
        a write right after each read of the same word, the drawn blocks' runs beside the
        macro's, no more than eight whole-macro runs at once.
      - CPU time and CI wall time in the design notes
+
+   * - 24
+     - ``make``, the main command of the README, failed on a fresh clone. march, split and
+       model depended on the sequencer but not on the drawn core, so ``signoff sim`` stopped on
+       a missing build/layout/se_driver.gds and every row was not measured. CI passed only
+       because ``make check`` draws the layout first.
+     - high
+     - Every target that simulates depends on rtl, layout and generated.
+     - tests/test_makefile.py (``make -n`` of every simulating target in a copy without
+       build/, failed for six targets on the old Makefile); ``make`` on a fresh clone
+       (design notes, section 22)
+   * - 25
+     - CI of commit 5664843 took 3,230 s of wall time and 24,463 CPU-s on eight cores against
+       an aim of 30 minutes, so on two cores it would pass CI's two-hour limit. The 21 march
+       runs were about 70% of the CPU, and the XSPICE bridges force trtol to 1.
+     - high
+     - The march, hold and RANGE-change decks run at reltol 3e-3 with bypass, Newton
+       floors of 1 mV and 1 nA and a 1 ns maximum step, the split deck with the Newton floors
+       and without its second idle cycle, the replica bench at a 20 ps maximum step, and the
+       model stops at an inverted sense path, each measured against a tight run. A
+       three-element march cut a third of the march but raised the read energy over 6 pJ, so
+       it waits for the energy cut. CI stays above 12,000 CPU-s, open in signoff/pending.
+     - CPU table before and after, with an accuracy table for every lever (design notes,
+       section 19)
+   * - 26
+     - Read energy was 5.931 pJ against 6 pJ at tt, 1.80 V. The bitlines swing fully because a
+       16-cell bitline falls in about 0.2 ns while the sense-enable chain takes about 0.4 ns,
+       so any added wire could break the row.
+     - medium
+     - Not fixed yet. A control block that ends the wordline from the replica bitline
+       cut the energy bench from 5.884 to 5.437 pJ at tt, 1.80 V, and still has to be run at
+       the other corners and through the model. The project row read_energy_margin (at most
+       5.4 pJ) stays open in signoff/pending.
+     - read_energy; energy split by block in the datasheet, section 6 (design notes,
+       section 20)
+   * - 27
+     - The cell is drawn at 5.0 x 4.40 um, about three times a compact logic-rule 6T, and the
+       array and 15 of the 16 columns are schematics with estimated wire loads.
+     - medium
+     - Left to the drawing of the array and columns, which follows this work. No change here.
+     - drawn_array in signoff/pending
+   * - 28
+     - The bit-fail figure of 4.3e-170 is a Gaussian tail about 28 sigma out, fitted to 50
+       samples, and the datasheet gave it without saying so.
+     - low
+     - The model prints the sigma distance of each bit-fail figure (fail_sigma,
+       fail_sigma_eol), and every bit-fail figure of the datasheet and README names its
+       sample count, its sigma distance and that it is an extrapolation.
+     - model bench; datasheet, sections 4 and 7
+   * - 29
+     - The README said that CI is held to an hour. Nothing holds it, and the run took 65
+       minutes.
+     - low
+     - The README gives the measured CI time of the last run against the aim of 30 minutes.
+     - README
+   * - 30
+     - vmin below 1.10 V came from the bit-fail model, which counts only cell and sense
+       failures, while the march at ss, -40 C, 1.20 V lost 456 bits with no lift in the reads,
+       for a cause not traced.
+     - medium
+     - The march was run below the low range at ss, -40 C and sf, 125 C. It reads correctly
+       down to 1.25 V and 1.00 V. Below those supplies the input latches cannot reopen in the
+       5 ns clock-low time after a write, so a read after a write never starts. The datasheet
+       gives both limits beside the model's vmin, with the failure.
+     - march probes outside CI, datasheet section 7 (design notes, section 21)
 
 2. Found sound
 ==============

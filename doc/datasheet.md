@@ -394,7 +394,7 @@ input latches set the limit, not the cells or the sense amplifiers. A write word
 the falling clock edge, and the latches reopen only once the dummy row is down, so after a
 write they are open only for what is left of the clock-low time. At ss, 1.20 V they reopen
 0.19 ns before the next edge, the address latch cannot load a new address and a read after a
-write never starts (design notes, section 22). Operation below 1.40 V is not specified.
+write never starts (design notes, section 21). Operation below 1.40 V is not specified.
 
 ## 8. Curves
 

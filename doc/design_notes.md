@@ -274,42 +274,6 @@ minutes.
 The CI run of commit 7341670, which drops an out_of_reach key that the sign-off command reads
 as a list of record files, gave the same values in every row and took 3,870 s.
 
-## 22. Input latches after a write below 1.40 V
-
-The low-range march was run below the range at ss, -40 C and sf, 125 C, outside CI, on commit
-dfe06a3 (`signoff sim signoff/sram16x16.toml march --corner ss --at vdd=1.20 --at low_range=1`,
-and the same for each corner and supply of the last table of section 7 of the datasheet). At ss,
-1.20 V no latch node could rise after a write. A write wordline ends at the falling clock
-edge, and OPEN rises only once CLK is low and WL_OFF is high. From the falling edge WLEN_N
-rose after 0.85 ns, the wordline and the dummy row were down after 1.84 ns, WL_OFF rose after
-2.47 ns through its 0.42 um pull-up, OPEN rose after 4.06 ns (to 1.06 V only) and OPEN_N fell
-after 4.81 ns, which left 0.19 ns before the next edge. The address latch node reached 0.52 V,
-so every write of the first March element landed on word 0. The read and boost latch nodes
-reached 0.91 V as OPEN closed and were pulled back by the feedback, so each read after a
-write raised no wordline, fired no boost and left Q at its power-up 0. Reads after reads
-passed with 148 to 152 mV of lift, because SE ends those wordlines before the clock falls.
-This is the failure that an earlier probe had seen as reads returning 0 with no lift.
-
-The same chain, from the falling edge to the settled address latch node, takes 3.49 ns at
-ss, 1.30 V, 4.31 ns at ss, 1.25 V and 4.17 ns at sf, 1.00 V. At sf, 0.90 V OPEN peaks at
-0.63 V and the latches never reopen. The slow stages are the wordline fall, the WL_OFF
-pull-up, the OPEN pull-up and the OPEN_N inverter. No change was made, because the macro is
-specified from 1.40 V, where the chain leaves more than 3 ns of the 5 ns clock-low time. A
-supply extension below 1.40 V would start with this path.
-
-## 23. Make targets on a fresh clone
-
-`make`, `make split` and `make model` depended on the sequencer but not on the drawn core, so
-on a fresh clone `signoff sim` stopped on a missing build/layout/se_driver.gds and every row
-was not measured. CI passed only because `make check` draws the layout first. Every target
-that simulates now depends on rtl, layout and generated. tests/test_makefile.py copies the
-tracked files into a folder without build/, runs `make -n` for all, march, split, model,
-characterise, crossings and check, and fails if a simulation line comes before the lines that
-build the sequencer, draw the layout and write the generated files. Run against the Makefile
-of commit 5664843 it failed for six targets: all, march, split and model simulated before
-building layout and the generated files, characterise and crossings before the generated
-files, and check passed.
-
 ## 19. CI within 30 minutes
 
 The CI run of commit 5664843 (`.ci/run` on a clean clone with an empty HOME, timed with
@@ -347,17 +311,17 @@ the XSPICE bridges force. The acceptance was access within 2%, read energy withi
 lift within 5 mV and no errors, at tt, 1.80 V in the normal range and tt, 1.40 V in the low
 range (`signoff sim signoff/sram16x16.toml march --corner tt --at vdd=V --at low_range=R`).
 
-The march now runs as three March elements, up(w checkerboard), up(r checkerboard,
-w inverse), down(r inverse): 64 accesses and 68 cycles with reset and idle, against 96
-accesses and 100 cycles. Every read after the first returns the complement of the read
-before it, so every Q bit is timed at every read. A read of the second element follows the
-write of every lower word with its inverse, so two addresses that reach one row read back
-wrong, which tests/test_pattern.py checks for every pair of addresses. The cut took a march
-from 685 to 465 s at tt, 1.80 V and from 877 to 574 s at tt, 1.40 V. The figures change with
-the pattern, because every Q bit now toggles at every read (read energy 5.931 to 6.012 pJ at
-tt, 1.80 V).
+A march of three March elements, up(w checkerboard), up(r checkerboard, w inverse),
+down(r inverse), was tried first: 64 accesses and 68 cycles with reset and idle, against 96
+accesses and 100 cycles of the four elements in use. A read of its second element follows
+the write of every lower word with its inverse, so two addresses that reach one row read back
+wrong (tests/test_pattern.py checks every pair of addresses against both marches). It took a
+march from 685 to 465 s at tt, 1.80 V and from 877 to 574 s at tt, 1.40 V. Every read after
+the first returns the complement of the read before it, so every Q bit toggles at every
+read, and the read energy at tt, 1.80 V rose from 5.931 to 6.012 pJ, over the 6 pJ row. The
+four-element march was therefore kept until the read energy is cut (section 20).
 
-The simulator settings of the march were then measured on the new pattern, as listed below.
+The simulator settings of the march were measured on the three-element march, as listed below.
 CPU varied by up to 20% between identical runs with the load of the machine, so the Newton
 iteration count is given as the steadier measure.
 
@@ -418,3 +382,57 @@ wrong sign, where every read resolves the wrong way and the bit-fail probability
 exactly, and prints that probability without the mismatch runs and the whole-macro split.
 The fault's run at sf fell from 127 s to 53 s of CPU and still fails fail_probability with 1.
 The order in which runs start is not a setting of the sign-off command.
+
+## 20. Read energy margin
+
+The read energy at tt, 1.80 V is 5.931 pJ against the 6 pJ row, and the aim is 5.4 pJ, so
+that the wires of the drawn array and columns still fit under the row. The bitlines swing
+nearly fully before SE, because a 16-cell bitline falls in about 0.2 ns while the replica
+and the sense-enable chain take about 0.4 ns, and the wordline ends only through SE, done,
+WLEN_N and the decoder. The control block was therefore given the replica bitline, with a
+detector that ends the wordline enable as RBL falls, in parallel with SE, and the decoder
+separate enables for the data wordlines and RWL. In a scratch run of the energy bench at tt,
+1.80 V (`signoff sim characterise/timing.toml energy --corner tt --at vdd=1.80 --at
+low_range=0` on a copy of the macro with that control block and decoder) the read energy fell
+from 5.884 to 5.437 pJ, the array's share from 2.985 to 2.361 pJ and the control block's rose
+from 1.461 to 1.610 pJ. The shorter wordline also shortens the bitline split at SE, which the
+split rows at ss, 1.40 V and the bit-fail model's integration interval have to follow, and
+that design was not yet run at the other corners or through the model, so it was not
+adopted. The read energy margin stays open in signoff/pending with the figure of the CI run,
+@ENERGYCI@.
+
+## 21. Input latches after a write below 1.40 V
+
+The low-range march was run below the range at ss, -40 C and sf, 125 C, outside CI, on commit
+dfe06a3 (`signoff sim signoff/sram16x16.toml march --corner ss --at vdd=1.20 --at low_range=1`,
+and the same for each corner and supply of the last table of section 7 of the datasheet). At ss,
+1.20 V no latch node could rise after a write. A write wordline ends at the falling clock
+edge, and OPEN rises only once CLK is low and WL_OFF is high. From the falling edge WLEN_N
+rose after 0.85 ns, the wordline and the dummy row were down after 1.84 ns, WL_OFF rose after
+2.47 ns through its 0.42 um pull-up, OPEN rose after 4.06 ns (to 1.06 V only) and OPEN_N fell
+after 4.81 ns, which left 0.19 ns before the next edge. The address latch node reached 0.52 V,
+so every write of the first March element landed on word 0. The read and boost latch nodes
+reached 0.91 V as OPEN closed and were pulled back by the feedback, so each read after a
+write raised no wordline, fired no boost and left Q at its power-up 0. Reads after reads
+passed with 148 to 152 mV of lift, because SE ends those wordlines before the clock falls.
+This is the failure that an earlier probe had seen as reads returning 0 with no lift.
+
+The same chain, from the falling edge to the settled address latch node, takes 3.49 ns at
+ss, 1.30 V, 4.31 ns at ss, 1.25 V and 4.17 ns at sf, 1.00 V. At sf, 0.90 V OPEN peaks at
+0.63 V and the latches never reopen. The slow stages are the wordline fall, the WL_OFF
+pull-up, the OPEN pull-up and the OPEN_N inverter. No change was made, because the macro is
+specified from 1.40 V, where the chain leaves more than 3 ns of the 5 ns clock-low time. A
+supply extension below 1.40 V would start with this path.
+
+## 22. Make targets on a fresh clone
+
+`make`, `make split` and `make model` depended on the sequencer but not on the drawn core, so
+on a fresh clone `signoff sim` stopped on a missing build/layout/se_driver.gds and every row
+was not measured. CI passed only because `make check` draws the layout first. Every target
+that simulates now depends on rtl, layout and generated. tests/test_makefile.py copies the
+tracked files into a folder without build/, runs `make -n` for all, march, split, model,
+characterise, crossings and check, and fails if a simulation line comes before the lines that
+build the sequencer, draw the layout and write the generated files. Run against the Makefile
+of commit 5664843 it failed for six targets: all, march, split and model simulated before
+building layout and the generated files, characterise and crossings before the generated
+files, and check passed.
