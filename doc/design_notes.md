@@ -383,6 +383,39 @@ exactly, and prints that probability without the mismatch runs and the whole-mac
 The fault's run at sf fell from 127 s to 53 s of CPU and still fails fail_probability with 1.
 The order in which runs start is not a setting of the sign-off command.
 
+The CI run of commit 9a02dfb, with the four-element march at the adopted settings and every
+cut above, took 2,501 s of wall time and 19,235 s of CPU (`.ci/run` on a clean clone with an
+empty HOME, under /usr/bin/time and characterise/cpu_by_run.py, which samples /proc every
+0.5 s and files each process under its run folder). The split is listed below. The
+unresolved part is the CPU of processes shorter than the sampling interval.
+
+| Part | Runs | CPU before | CPU after |
+|------|------|------------|-----------|
+| march, 100 cycles | 21 | 16,305 s | 12,003 s |
+| split, 50 mismatch samples | 50 | 3,270 s | 2,977 s |
+| model | 5 | 637 s | 690 s |
+| hold | 10 | 920 s | 635 s |
+| range_change | 5 | 695 s | 383 s |
+| holdtime | 5 | 360 s | 331 s |
+| replica_column configuration | | 597 s | 335 s |
+| sense_amp configuration | | 287 s | 269 s |
+| planted model fault | 5 | 637 s | 206 s |
+| cycles and misuse | 2 | 260 s | 244 s |
+| flow, bitcell, boost, se_driver and precharge runs | | 213 s | 103 s |
+| other processes (unit tests, post scripts, KLayout, Magic, netgen, OpenROAD) | | 10 s | 100 s |
+| unresolved | | | 959 s |
+| total | | 24,194 s (24,463 s measured) | 19,235 s |
+
+Eight marches ran at once for most of the run, and each took 572 s of CPU on average, where
+0.7 of the single runs of 685 to 877 s would give 480 to 614 s. The
+marches alone still hold 12,003 s, so 12,000 s of CPU and 30 minutes are out of reach with
+the four-element march, and the run stays open in signoff/pending as ci_budget. The
+three-element march would take the marches to about 8,200 s and the whole run to about
+15,400 s, once the read energy allows it (section 20). The rest would need a cheaper point
+on the march's time axis: device evaluation of the kit's models is about 72% of every run,
+at 3 to 5 Newton iterations a point, and every lever that loosened the step control moved the
+low-range access by 3% or more.
+
 ## 20. Read energy margin
 
 The read energy at tt, 1.80 V is 5.931 pJ against the 6 pJ row, and the aim is 5.4 pJ, so
@@ -399,7 +432,7 @@ from 1.461 to 1.610 pJ. The shorter wordline also shortens the bitline split at 
 split rows at ss, 1.40 V and the bit-fail model's integration interval have to follow, and
 that design was not yet run at the other corners or through the model, so it was not
 adopted. The read energy margin stays open in signoff/pending with the figure of the CI run,
-@ENERGYCI@.
+5.947 pJ at tt, 1.80 V in the CI run of commit 9a02dfb.
 
 ## 21. Input latches after a write below 1.40 V
 
