@@ -40,29 +40,36 @@ corner.
 
 ## Results
 
-The table below gives the worst figure of each row of the specification in the CI run of commit 92a109d (`.ci/run` on a clean clone with an empty HOME), whose
-values stand in build/signoff/sram16x16/spec/values.csv. "Macro" figures are transistor
-runs of the whole macro, with the replica column, se_driver, sense_amp and precharge
-simulated from their extracted layouts and the other blocks as schematics with junction
-areas and estimated wire loads. "Model" figures come from the bit-fail model, and "flow"
-figures from OpenSTA on the routed sequencer. The macro ends SIGNOFF OPEN, with only the
-bitline overshoot row open (signoff/pending), and the four drawn blocks end SIGNOFF PASS.
+The table below gives the worst figure of each row of the specification in the CI run of
+commit 9a02dfb (`.ci/run` on a clean clone with an empty HOME), whose values stand in
+build/signoff/sram16x16/spec/values.csv. "Macro" figures are transistor runs of the whole
+macro, with the replica column, se_driver, sense_amp and precharge simulated from their
+extracted layouts and the other blocks as schematics with junction areas and estimated wire
+loads. "Model" figures come from the bit-fail model, and "flow" figures from OpenSTA on the
+routed sequencer. The macro ends SIGNOFF OPEN, with the bitline overshoot and the read energy
+margin open (signoff/pending), and the four drawn blocks end SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source |
 |-----|-------|-------|-------|--------|
 | function_typical, march_normal, march_low | 0 bits | 0 | every corner, 1.40 to 1.98 V | macro |
-| access_normal | at most 6 ns | 1.636 ns | ss, 1.62 V | macro |
-| access_low (stretch 10 ns) | at most 15 ns | 4.847 ns | ss, 1.40 V | macro |
-| split_mismatch, 50 samples | at least 50 mV | 1414.8 mV | ss, 1.40 V, sample 30 | macro |
-| read_energy | at most 6 pJ | 5.931 pJ | tt, 1.80 V | macro |
-| boost_rail | at most 1.98 V | 1.880 V | ff, 1.60 V | macro |
-| fail_probability | at most 1e-6 | 4.3e-170 | sf, 1.40 V | model |
-| model_split_agreement | at most 15% | 3.55% | sf, 1.40 V | model against macro |
+| access_normal | at most 6 ns | 1.648 ns | ss, 1.62 V | macro |
+| access_low (stretch 10 ns) | at most 15 ns | 4.887 ns | ss, 1.40 V | macro |
+| split_mismatch, 50 samples | at least 50 mV | 1412.3 mV | ss, 1.40 V, sample 30 | macro |
+| read_energy | at most 6 pJ | 5.947 pJ | tt, 1.80 V | macro |
+| boost_rail | at most 1.98 V | 1.882 V | ff, 1.60 V | macro |
+| fail_probability | at most 1e-6 | 4.3e-170, a Gaussian tail 27.8 sigma out | sf, 1.40 V | model |
+| model_split_agreement | at most 15% | 3.62% | sf, 1.40 V | model against macro |
 | vmin_stretch | at most 1.30 V | below 1.10 V | every corner | model |
-| fail_probability_end_of_life | none | 3.9e-167 | sf, 1.40 V | model |
+| fail_probability_end_of_life | none | 3.9e-167, 27.5 sigma out | sf, 1.40 V | model |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.457 ns, 0.325 ns | ss_n40C_1v40, ff_n40C_1v95 | flow |
 | bitline_max (project row, open) | at most 1.98 V | 2.081 V | fs, 1.98 V | macro |
+| read_energy_margin (project row, open) | at most 5.4 pJ | 5.947 pJ | tt, 1.80 V | macro |
+
+The bit-fail probabilities are extrapolations. Each is the tail of Gaussians fitted to 50
+mismatch samples of the sense-amplifier offset, the read noise margin and the cell read
+current, evaluated far beyond the samples (27.8 sigma at sf), so they say that the margins
+are wide, not how often a bit fails.
 
 The project's own rows (lifts, hold, range changes, cell margins, the drawn blocks' rows) are
 listed with their sources in section 4 of the datasheet (doc/datasheet.md), which has the
@@ -82,16 +89,16 @@ make check    # the whole CI: build, generated-file check, unit tests, signoff r
 
 What the two cost on this machine (eight cores, 23 GB) is listed below.
 
-| Command | Wall time | Cores | Memory |
-|---------|-----------|-------|--------|
-| make | about 17 minutes, set by its longest march (tt, 1.40 V, 994 s alone) | 5, one a march | about 11.5 GB, 2.3 GB a march |
-| make check | about 65 minutes (3,878 s in the CI run above) | 8 | up to about 20 GB, eight whole-macro runs at once |
+| Command | Wall time | CPU | Memory |
+|---------|-----------|-----|--------|
+| make | @MAKE@ | 5 marches at once | about 11.5 GB, 2.3 GB a march |
+| make check | 2,501 s (41.7 minutes) in the CI run above | 19,235 s | up to about 20 GB, eight whole-macro runs at once |
 
-A whole-macro ngspice run holds about 2.3 GB, so no more than eight may run at once. A run
-that the kernel kills for memory ends with exit -9. `make check` spends most of its time in
-the 21 march runs, of which the ten in the low range take the longest. It is over the hour
-that CI is held to, and the cuts that were measured save about two minutes (design notes,
-section 18).
+CI aims at 30 minutes of wall time and 12,000 s of CPU, so that it still lands on a machine
+with two cores, and the last run missed both (ci_budget in signoff/pending, design notes,
+section 19). A whole-macro ngspice run holds about 2.3 GB, so no more than eight may run at
+once. A run that the kernel kills for memory ends with exit -9. The 21 march runs take 62%
+of the CPU of `make check`.
 
 Other targets: `make split` and `make march CORNER=ss` run one bench at one corner, `make
 model CORNER=ss` runs the bit-fail model at one corner, `make sequencer` runs the sequencer's
@@ -115,7 +122,7 @@ characterise` the clock, setup and energy searches of the datasheet
 | layout/ | the drawn core, one KLayout script a block group |
 | signoff/ | configuration of the macro and of each drawn block, the copied limits, pending items |
 | crossings/ | configuration and runner of the crossing corners, outside CI |
-| characterise/ | clock, setup and energy searches for the datasheet, outside CI |
+| characterise/ | clock, setup and energy searches for the datasheet and the CPU accounting of a command, outside CI |
 | tests/ | unit tests, their inputs in cases/, planted faults in faults/ |
 | doc/ | datasheet, design review, design notes, crossing and characterisation records, plots |
 

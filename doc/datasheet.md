@@ -89,7 +89,7 @@ Cells power up in unknown states, so every bench writes before it reads.
 
 ## 4. Characteristics
 
-The characteristics below come from the CI run of commit 92a109d (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`), unless the row names another source. The macro
+The characteristics below come from the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`), unless the row names another source. The macro
 benches simulate transistors throughout, with the replica column, se_driver, sense_amp and
 precharge from their extracted layouts and the other blocks as schematics with junction areas
 and estimated wire loads (source "macro"). The block benches of the bitcell and the boost
@@ -101,36 +101,40 @@ end of this section and the supply points given.
 | Parameter | Condition | Limit | Value | Unit | Source |
 |-----------|-----------|-------|-------|------|--------|
 | Bit errors, checkerboard, inverse and unique words | all corners, 1.40 to 1.98 V | 0 | 0 | bits | macro |
-| Read access, normal range | 1.62 and 1.98 V | at most 6 | 1.636 (ss, 1.62 V) | ns | macro |
-| Read access, low range | 1.40 and 1.60 V | at most 15 (stretch 10) | 4.847 (ss, 1.40 V) | ns | macro |
-| Bitline split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 50 | 1414.8 (sample 30) | mV | macro |
-| Sense-node split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 90 | 332.2 (sample 8) | mV | macro |
-| Read energy per word | tt, 1.80 V, 27 C | at most 6 | 5.931 | pJ | macro |
-| Highest boosted rail | ff, 1.60 V, -40 C | at most 1.98 | 1.880 | V | macro |
-| Bit-fail probability, fresh devices | 1.40 V, low range, all corners | at most 1e-6 | 4.3e-170 (sf) | | model |
-| Model split against the transistors | 1.40 V, low range, all corners | at most 15 | 3.55 (sf) | % | model |
+| Read access, normal range | 1.62 and 1.98 V | at most 6 | 1.648 (ss, 1.62 V) | ns | macro |
+| Read access, low range | 1.40 and 1.60 V | at most 15 (stretch 10) | 4.887 (ss, 1.40 V) | ns | macro |
+| Bitline split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 50 | 1412.3 (sample 30) | mV | macro |
+| Sense-node split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 90 | 331.0 (sample 8) | mV | macro |
+| Read energy per word | tt, 1.80 V, 27 C | at most 6 | 5.947 | pJ | macro |
+| Read energy per word, 10% margin (project row, open) | tt, 1.80 V, 27 C | at most 5.4 | 5.947, open | pJ | macro |
+| Highest boosted rail | ff, 1.60 V, -40 C | at most 1.98 | 1.882 | V | macro |
+| Bit-fail probability, fresh devices | 1.40 V, low range, all corners | at most 1e-6 | 4.3e-170 (sf), 27.8 sigma, extrapolated from 50 samples | | model |
+| Model split against the transistors | 1.40 V, low range, all corners | at most 15 | 3.62 (sf) | % | model |
 | Supply at a bit-fail probability of 1e-6 (stretch) | all corners | at most 1.30 | below 1.10 | V | model |
-| Bit-fail probability after a 30 mV pull-up shift | 1.40 V, low range, all corners | none | 3.9e-167 (sf) | | model |
-| Least lift during a read | low range, all corners | at least 0.15 | 0.183 (ss, 1.40 V) | V | macro |
+| Bit-fail probability after a 30 mV pull-up shift | 1.40 V, low range, all corners | none | 3.9e-167 (sf), 27.5 sigma, extrapolated from 50 samples | | model |
+| Least lift during a read | low range, all corners | at least 0.15 | 0.185 (ss, 1.40 V) | V | macro |
 | Highest lift during a write | low range, all corners | at most 0.02 | 0.0030 (ff, 1.60 V) | V | macro |
 | Lift 10 ns after the read wordline falls, 500 ns clock high | 1.40 V, all corners | at most 0.02 | 0.0001 | V | macro |
 | Q bits lost in a 500 ns write after a read | 1.40 and 1.98 V, all corners | 0 | 0 | bits | macro |
 | Bit errors, inputs changing 0.1 ns after the edge | 1.98 V, all corners | 0 | 0 | bits | macro |
-| Bit errors and highest rail over RANGE changes at idle edges | 1.60 V, all corners | 0, at most 1.98 | 0, 1.880 (ff) | bits, V | macro |
+| Bit errors and highest rail over RANGE changes at idle edges | 1.60 V, all corners | 0, at most 1.98 | 0, 1.881 (ff) | bits, V | macro |
 | Highest bitline, against the 1.98 V device limit | fs, 1.98 V, -40 C | at most 1.98 | 2.081, open | V | macro |
 | Cell read current, BL at VDD, least lift | 1.40 V, low range, all corners | at least 40 | 109.3 (ss) | uA | schematic |
 | Read noise margin, mean less 3 sigma, 50 samples | sf, 1.62 V and 1.40 V (low range), 125 C | at least 0 | 254.2 and 292.6 | mV | schematic |
 | Write margin, mean less 3 sigma, 50 samples | fs, 1.40 V, -40 C | at least 0 | 249.2 | mV | schematic |
 | Least lift and highest rail of the boost block | ss, 1.40 V and ff, 1.60 V | at least 0.15, at most 1.98 | 0.204, 1.880 | V | schematic |
 | Replica delay spread, 50 samples, one sigma | ss, 1.40 V, low range | at most 0.14 | 0.022 | ns | extracted |
-| RBL to SE, low range and normal range | ss, 1.40 V and 1.62 V | at most 0.8 and 0.6 | 0.511 and 0.254 | ns | extracted |
+| RBL to SE, low range and normal range | ss, 1.40 V and 1.62 V | at most 0.8 and 0.6 | 0.511 and 0.257 | ns | extracted |
 | SE rise time into about 90 fF | ss, 1.40 V | at most 0.8 | 0.412 | ns | extracted |
 | Sense-amplifier offset, 50 samples, one sigma | ss, 1.40 V | at most 15 | 11.9 | mV | extracted |
 | Sense-amplifier resolve time, 1.62 V and 1.40 V | all corners | at most 0.3 and 0.5 | 0.129 and 0.181 (fs) | ns | extracted |
 | Precharge recovery after a full-swing write | 1.40 V, all corners | at most 1.0 | 0.940 (ss) | ns | extracted |
 
-The read access over all normal-range points runs from 0.739 ns (ff, 1.98 V) to 1.636 ns
-(ss, 1.62 V), and over the low-range points from 2.108 (ff, 1.60 V) to 4.847 (ss, 1.40 V). The
+The read access over all normal-range points runs from 0.740 ns (ff, 1.98 V) to 1.648 ns
+(ss, 1.62 V), and over the low-range points from 2.134 (ff, 1.60 V) to 4.887 (ss, 1.40 V).
+The bit-fail probabilities are extrapolations. Each is the tail of Gaussians fitted to 50
+mismatch samples, taken 27.8 sigma out at sf and further at the other corners (section 7),
+so they show wide margins and not a measured failure rate. The
 split is close to the full supply at every sample, because a bitline of 16 cells (about
 28 fF) discharges within about 0.5 ns of the wordline while the replica and sense-enable
 chain take longer. The highest bitline misses its row by 0.1 V, because PCHG_N couples
@@ -266,22 +270,25 @@ search at ss. Runs with bit errors are marked with a cross.
 
 Read energy is the charge drawn from VDD over one read cycle, including the precharge that
 follows the read, times VDD. The march gives it at every corner and supply point, as listed
-below from the CI run of commit 92a109d (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`).
+below from the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`).
 
 | Corner | 1.40 V, low | 1.60 V, low | 1.62 V | 1.80 V | 1.98 V |
 |--------|------|------|------|------|------|
-| tt | 5.69 | 7.51 | 4.75 | 5.93 | 7.25 |
-| ss | 5.42 | 7.17 | 4.66 |  | 7.11 |
-| ff | 5.73 | 7.56 | 4.61 |  | 7.04 |
-| sf | 5.77 | 7.62 | 4.84 |  | 7.42 |
-| fs | 5.68 | 7.51 | 4.75 |  | 7.23 |
+| tt | 5.71 | 7.53 | 4.77 | 5.95 | 7.26 |
+| ss | 5.44 | 7.19 | 4.66 |  | 7.11 |
+| ff | 5.74 | 7.61 | 4.61 |  | 7.06 |
+| sf | 5.80 | 7.66 | 4.86 |  | 7.43 |
+| fs | 5.69 | 7.54 | 4.75 |  | 7.24 |
 
 The figures are in pJ per read.
 
 The energy bench splits it by block. It reads words 3 and 12 in turn, so every bitline
 pair and every Q bit flips at each read, and its macro is a copy of the netlist, made by
 characterise/branch_macro.py at run time, that feeds each top-level block from VDD through its
-own 0 V source. The split at the typical corner is listed below, in pJ per read.
+own 0 V source. The split at the typical corner is listed below, in pJ per read, from
+`signoff sim characterise/timing.toml energy --corner tt --at vdd=1.80 --at low_range=0` and
+the same at 1.40 V in the low range, run on commit 17b0c97, whose circuits are those of the
+CI run above. The figures equal those of the earlier characterisation run to the last digit.
 
 | Block | Contents | tt, 1.80 V, normal range | tt, 1.40 V, low range |
 |-------|----------|--------------------------|-----------------------|
@@ -342,18 +349,22 @@ P_rnm with the pull-up threshold 30 mV higher. The sweep repeats every block run
 1.20 and 1.10 V in the low range with the same mismatch draws, and vmin is where log10 P
 crosses -6.
 
-The figures at each corner are listed below, from the CI run of commit 92a109d (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). The transistor split is the mean
+The figures at each corner are listed below, from the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). The transistor split is the mean
 of the 16 columns of the model's own whole-macro run.
 
-| Corner | Rail | T | I at VDD | C | Split, model | Split, transistors | Error | S | Offset | Read noise margin | P | P, end of life |
-|--------|------|---|----------|---|--------------|--------------------|-------|---|--------|-------------------|---|----------------|
-| tt | 1.622 | 0.556 | 123.0 | 28.4 | 1453.5 | 1410.0 | 3.08 | 514.9 | 1.0, 12.0 | 439.9, 13.2 | 1.80e-244 | 6.98e-242 |
-| ss | 1.604 | 0.820 | 110.6 | 28.1 | 1457.1 | 1437.1 | 1.39 | 423.0 | 0.7, 11.9 | 455.5, 13.5 | 9.02e-251 | 6.55e-248 |
-| ff | 1.636 | 0.502 | 172.4 | 26.9 | 1462.4 | 1437.8 | 1.71 | 510.2 | 1.2, 12.0 | 444.8, 12.7 | 3.54e-268 | 1.92e-266 |
-| sf | 1.628 | 0.505 | 128.4 | 27.5 | 1446.6 | 1397.0 | 3.55 | 502.2 | 1.8, 11.8 | 361.6, 13.0 | 4.28e-170 | 3.90e-167 |
-| fs | 1.614 | 0.582 | 112.0 | 29.5 | 1447.6 | 1398.9 | 3.48 | 539.9 | 0.7, 12.1 | 495.4, 14.0 | 1.43e-275 | 4.30e-273 |
+| Corner | Rail | T | I at VDD | C | Split, model | Split, transistors | Error | S | Offset | Read noise margin | P | P, end of life | Sigma of P | Sigma of P, end of life |
+|--------|------|---|----------|---|--------------|--------------------|-------|---|--------|-------------------|---|----------------|------------|-------------------------|
+| tt | 1.621 | 0.556 | 123.0 | 28.4 | 1453.5 | 1409.7 | 3.10 | 514.9 | 1.0, 12.0 | 439.9, 13.2 | 1.80e-244 | 6.98e-242 | 33.37 | 33.19 |
+| ss | 1.603 | 0.820 | 110.6 | 28.1 | 1457.1 | 1437.7 | 1.35 | 423.0 | 0.7, 11.9 | 455.5, 13.5 | 9.02e-251 | 6.55e-248 | 33.80 | 33.61 |
+| ff | 1.636 | 0.502 | 172.4 | 26.9 | 1462.4 | 1435.4 | 1.88 | 510.2 | 1.2, 12.0 | 444.8, 12.7 | 3.54e-268 | 1.92e-266 | 34.97 | 34.85 |
+| sf | 1.628 | 0.505 | 128.4 | 27.5 | 1446.6 | 1396.1 | 3.62 | 502.2 | 1.8, 11.8 | 361.6, 13.0 | 4.28e-170 | 3.90e-167 | 27.78 | 27.53 |
+| fs | 1.614 | 0.582 | 112.0 | 29.5 | 1447.6 | 1400.6 | 3.36 | 539.9 | 0.7, 12.1 | 495.4, 14.0 | 1.43e-275 | 4.30e-273 | 35.45 | 35.29 |
 
 The units are V, ns, uA, fF, mV, mV, %, mV, mV (mean and sigma) and mV (mean and sigma). The
+sigma of P is the distance x at which the upper tail Q(x) of a unit Gaussian equals P (the
+model's fail_sigma and fail_sigma_eol). Every P is the tail of Gaussians fitted to 50
+samples, evaluated 27.5 to 35.5 sigma out, far beyond any sample, so it is an extrapolation
+that shows how wide the margins are, not a failure rate that a run could confirm. The
 bitline starts 57 to 71 mV above VDD after the precharge turns off (design notes, section 9),
 and the integration starts there. The split is nearly the whole supply at every corner, so
 the sense-node split S lies 35 to 45 offset sigmas from the offset, and the read noise margin
@@ -398,15 +409,19 @@ write never starts (design notes, section 21). Operation below 1.40 V is not spe
 
 ## 8. Curves
 
-The curves below are drawn by doc/plots/make_plots.py from the raw files of the CI run of commit 92a109d (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). The first
-shows the read of word 1 at tt, 1.80 V in the normal range, where the wordline rises 0.33 ns
-after the clock and Q0 follows at 0.96 ns.
+The curves below are drawn by doc/plots/make_plots.py from the raw files of the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). The first
+shows the read of word 1 at tt, 1.80 V in the normal range, with BL0 and BLB0 of column 0,
+RBL, SE, the wordline and Q0. The wordline rises 0.35 ns after the clock, RBL crosses half
+supply at 0.43 ns and SE at 0.62 ns, when BLB0 has already fallen to 0.26 V while BL0 stays
+at 1.86 V. That swing of about 1.6 V at SE, where a few hundred millivolts would do, is why the
+read energy has little margin (design notes, section 20). The wordline falls at 1.02 ns and
+Q0 rises at 0.97 ns.
 
 ![Read, normal range](plots/read_normal.png)
 
 The second shows the same read at tt, 1.40 V in the low range. VDDA rises by up to 0.23 V
-before the wordline, which rises at 2.12 ns, Q0 follows at 3.29 ns, and VDDA is back within
-20 mV of VDD at 4.52 ns, more than 10 ns before the clock falls.
+before the wordline, which rises at 2.10 ns. SE fires at 2.67 ns with BLB0 at 0.03 V, Q0
+follows at 3.29 ns, and the wordline falls at 3.36 ns.
 
 ![Boosted read, low range](plots/read_low.png)
 
@@ -539,7 +554,7 @@ doc/crossings.md.
 
 Four faults are planted in copies of the project by the sign-off run, and each must turn a
 passing row into a failing one. Each patch says in its first lines that it is a deliberate
-test bug. They are listed below, with the outcome in the CI run of commit 92a109d (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`).
+test bug. They are listed below, with the outcome in the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`).
 
 | Patch | Slip | Row that catches it |
 |-------|------|---------------------|
