@@ -91,10 +91,12 @@ What the two cost on this machine (eight cores, 23 GB) is listed below.
 
 | Command | Wall time | CPU | Memory |
 |---------|-----------|-----|--------|
-| make | @MAKE@ | 5 marches at once | about 11.5 GB, 2.3 GB a march |
+| make | 583 s on a fresh clone of commit 817d60c, set by its longest march (tt, 1.40 V) | 2,580 s, 5 marches at once | about 11.5 GB, 2.3 GB a march |
 | make check | 2,501 s (41.7 minutes) in the CI run above | 19,235 s | up to about 20 GB, eight whole-macro runs at once |
 
-CI aims at 30 minutes of wall time and 12,000 s of CPU, so that it still lands on a machine
+`make` ends with the figures of the five marches and exits with status 2 while the project
+row read_energy_margin is open, because `signoff sim` judges every row at the corner and does
+not read signoff/pending. CI aims at 30 minutes of wall time and 12,000 s of CPU, so that it still lands on a machine
 with two cores, and the last run missed both (ci_budget in signoff/pending, design notes,
 section 19). A whole-macro ngspice run holds about 2.3 GB, so no more than eight may run at
 once. A run that the kernel kills for memory ends with exit -9. The 21 march runs take 62%

@@ -468,4 +468,9 @@ characterise, crossings and check, and fails if a simulation line comes before t
 build the sequencer, draw the layout and write the generated files. Run against the Makefile
 of commit 5664843 it failed for six targets: all, march, split and model simulated before
 building layout and the generated files, characterise and crossings before the generated
-files, and check passed.
+files, and check passed. `make` on a fresh clone of commit 817d60c, with a new HOME, drew the
+core, built the sequencer, ran the march at its five points at tt in 583 s of wall time and
+2,580 s of CPU, and ended with every row met but read_energy_margin (5.947 pJ against 5.4 pJ,
+open in signoff/pending), so it exits with status 2. With HOME unset, Magic crashed while
+extracting the se_driver (exit -11), so a user's shell must set HOME, as every login shell
+does.
