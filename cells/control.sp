@@ -153,8 +153,10 @@ XPCP PCHG_N pchg VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 p
 XPCN PCHG_N pchg VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ same
 
 * ----------------------------------------------------------------------------
-* Boost pulse: BOOST_ACT = clkb and boost_l and not(done and WL_OFF)
+* Boost pulse: BOOST_ACT = clkb and boost_l and READ_L and not(done and WL_OFF)
 * ----------------------------------------------------------------------------
+* READ_L gates the pulse, so a BOOST level that missed the latch cannot lift
+* the rail in a write or an idle cycle.
 XK1P1 k1 done   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
 XK1P2 k1 WL_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
 XK1N1 k1 done   k1s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
@@ -162,9 +164,11 @@ XK1N2 k1s WL_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XK2P1 k2 clkb    VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parallel pull-ups
 XK2P2 k2 boost_l VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
 XK2P3 k2 k1      VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-XK2N1 k2 clkb    k2a VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ three in series, starts the boost
-XK2N2 k2a boost_l k2b VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
-XK2N3 k2b k1      VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
+XK2P4 k2 READ_L  VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
+XK2N1 k2 clkb    k2a VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ four in series, starts the boost
+XK2N2 k2a boost_l k2b VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
+XK2N3 k2b k1      k2c VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
+XK2N4 k2c READ_L  VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
 XK3P BOOST_ACT k2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ into the boost block input
 XK3N BOOST_ACT k2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
 
