@@ -15,7 +15,8 @@ CORNER    ?= tt
 GENERATED := cells/row_decoder.sp cells/hier/column.sp cells/hier/array.sp \
              $(wildcard benches/*_stimulus.inc)
 
-.PHONY: all rtl layout generated generated-check test march split crossings check pending clean
+.PHONY: all rtl layout generated generated-check sequencer-cells sequencer-cells-check test march \
+        split crossings check pending clean
 
 all: march
 
@@ -50,6 +51,23 @@ generated-check: generated
 	git diff --exit-code -- $(GENERATED)
 
 # ----------------------------------------------------------------------------
+# Sequencer as kit cells, from the flow's routed netlist
+# ----------------------------------------------------------------------------
+SEQUENCER_FLOW    := build/flow
+SEQUENCER_ROUTED  := $(SEQUENCER_FLOW)/results/sky130hd/sequencer/base/6_final.v
+SEQUENCER_CELLS   := cells/hier/sequencer_cells.sp
+
+sequencer-cells:
+	$(PYTHON) flow/sequencer_netlist.py $(SEQUENCER_ROUTED) $(SEQUENCER_CELLS)
+
+# The flow runs afresh each time, so that neither an old netlist nor a
+# missing one can pass.
+sequencer-cells-check:
+	SIGNOFF_DIR=$(SEQUENCER_FLOW) $(PYTHON) flow/run.py
+	$(PYTHON) flow/sequencer_netlist.py $(SEQUENCER_ROUTED) $(SEQUENCER_CELLS)
+	git diff --exit-code -- $(SEQUENCER_CELLS)
+
+# ----------------------------------------------------------------------------
 # Benches, one corner
 # ----------------------------------------------------------------------------
 # Every target that simulates builds the sequencer, the drawn core and the
@@ -70,7 +88,7 @@ test:
 
 # The drawn blocks' runs are short and take one core each, so they run
 # beside the macro's run and their logs print once it is done.
-check: rtl layout generated-check test
+check: rtl layout generated-check sequencer-cells-check test
 	mkdir -p build/check
 	status=0; \
 	for config in $(BLOCK_CONFIGS); do \
