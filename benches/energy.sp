@@ -4,8 +4,9 @@ sram16x16 energy: read charge by block
 * ============================================================================
 * Figures come from benches/measure.py, which reads energy.raw. The macro is
 * the copy that characterise/branch_macro.py writes into build/characterise,
-* with a 0 V source in the VDD pin of each block. The sequencer is a digital
-* model and draws nothing from VDD.
+* with a 0 V source in the VDD pin of each block. The co-simulated sequencer
+* draws nothing from VDD, so the routed one runs beside it as kit cells, with
+* its own 0 V source (see march.sp).
 
 * ----------------------------------------------------------------------------
 * Clock by range
@@ -15,6 +16,7 @@ sram16x16 energy: read charge by block
 .param thigh = {low_range ? 15n : 5n}
 
 .include ../build/characterise/macro_branches.sp
+.include ../cells/hier/sequencer_cells.sp
 .include energy_stimulus.inc
 
 * ----------------------------------------------------------------------------
@@ -22,6 +24,7 @@ sram16x16 energy: read charge by block
 * ----------------------------------------------------------------------------
 Vsup vsup 0 {vdd}
 .include macro_instance.inc
+.include sequencer_instance.inc
 
 * ----------------------------------------------------------------------------
 * Run
@@ -31,7 +34,7 @@ Vsup vsup 0 {vdd}
 
 .control
 set num_threads=1
-save clk vsup vsup#branch q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 v.xsram.vbranch_control#branch v.xsram.vbranch_row_decoder#branch v.xsram.vbranch_se_driver#branch v.xsram.vbranch_boost#branch v.xsram.vbranch_array#branch
+save clk vsup vsup#branch q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 v.xsram.vbranch_control#branch v.xsram.vbranch_row_decoder#branch v.xsram.vbranch_se_driver#branch v.xsram.vbranch_boost#branch v.xsram.vbranch_array#branch vbranch_sequencer#branch
 run
 let ivdd = -i(vsup)
 let icontrol = i(v.xsram.vbranch_control)
@@ -39,7 +42,8 @@ let irow_decoder = i(v.xsram.vbranch_row_decoder)
 let ise_driver = i(v.xsram.vbranch_se_driver)
 let iboost = i(v.xsram.vbranch_boost)
 let iarray = i(v.xsram.vbranch_array)
-write energy.raw clk vsup ivdd icontrol irow_decoder ise_driver iboost iarray q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+let isequencer = i(vbranch_sequencer)
+write energy.raw clk vsup ivdd icontrol irow_decoder ise_driver iboost iarray isequencer q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
 
 .end

@@ -3,6 +3,10 @@ sram16x16 march: unique words, checkerboard and inverse
 * march.sp : whole-macro march with the co-simulated sequencer
 * ============================================================================
 * Figures come from benches/measure.py, which reads march.raw.
+* The routed sequencer runs beside the macro as kit cells, so that ivdd and
+* the read energy hold its current. The whole-macro benches that measure no
+* energy (split, hold, holdtime, range_change, misuse, cycles, setup and
+* period) leave it out.
 
 * ----------------------------------------------------------------------------
 * Clock by range
@@ -12,6 +16,7 @@ sram16x16 march: unique words, checkerboard and inverse
 .param thigh = {low_range ? 15n : 5n}
 
 .include ../cells/hier/macro.sp
+.include ../cells/hier/sequencer_cells.sp
 .include march_stimulus.inc
 
 * ----------------------------------------------------------------------------
@@ -19,6 +24,7 @@ sram16x16 march: unique words, checkerboard and inverse
 * ----------------------------------------------------------------------------
 Vsup vsup 0 {vdd}
 .include macro_instance.inc
+.include sequencer_instance.inc
 
 * ----------------------------------------------------------------------------
 * Run

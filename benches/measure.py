@@ -287,7 +287,7 @@ def misuse(vectors, cycles=pattern.SCHEDULES["misuse"]):
 # Characterisation
 # ----------------------------------------------------------------------------
 
-BRANCHES = ("control", "row_decoder", "se_driver", "boost", "array")
+BRANCHES = ("control", "row_decoder", "se_driver", "boost", "array", "sequencer")
 
 
 def setup(vectors, cycles=pattern.SCHEDULES["setup"]):

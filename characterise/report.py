@@ -10,7 +10,7 @@ from pathlib import Path
 RUN_KEYS = ("job", "command", "bench", "corner", "settings", "exit", "figures", "wall_s", "cpu_s", "source")
 BOUND_KEYS = ("job", "kind", "passing", "failing", "parameter", "corner", "vdd", "low_range")
 CHECK_KEYS = ("job", "kind", "passing", "corner", "vdd", "low_range", "thigh", "tlow")
-BRANCHES = ("control", "row_decoder", "se_driver", "boost", "array")
+BRANCHES = ("control", "row_decoder", "se_driver", "boost", "array", "sequencer")
 
 
 class ReportError(Exception):
@@ -133,7 +133,7 @@ def report(path):
     if energies:
         lines += ["", "## Read energy", "",
                   "Mean energy of a read cycle drawn from VDD, and its part in each block's VDD pin, in pJ.",
-                  "The sequencer draws nothing in the benches and is not in the figures.", ""]
+                  "The sequencer is its routed netlist on the kit's cells, run beside the macro.", ""]
         lines += head(["Corner", "Supply", "Range", "Errors", "Total"] + list(BRANCHES) + ["Unassigned"])
         for run in energies:
             figures = run["figures"]

@@ -182,13 +182,14 @@ def test_period_missing_vector_fails(name):
 # Energy
 # ----------------------------------------------------------------------------
 
-CHARGES = {"control": 0.7e-12, "row_decoder": 0.5e-12, "se_driver": 0.3e-12, "boost": 0.1e-12, "array": 1.6e-12}
+CHARGES = {"control": 0.7e-12, "row_decoder": 0.5e-12, "se_driver": 0.3e-12, "boost": 0.1e-12, "array": 1.6e-12,
+           "sequencer": 0.04e-12}
 
 
 def test_energy_split_by_branch():
     figures = measure.energy(short_vectors(ENERGY, currents=lambda index: CHARGES))
     assert figures["errors"] == 0
-    assert figures["read_energy_pj"] == pytest.approx(3.2 * VSUP, rel=1e-6)
+    assert figures["read_energy_pj"] == pytest.approx(3.24 * VSUP, rel=1e-6)
     for name, charge in CHARGES.items():
         assert figures[f"{name}_pj"] == pytest.approx(charge * 1e12 * VSUP, rel=1e-6)
     assert abs(figures["unassigned_pj"]) < 1e-9
@@ -208,7 +209,7 @@ def test_energy_unassigned_charge_shows():
     assert figures["unassigned_pj"] == pytest.approx(0.1 * VSUP, rel=1e-6)
 
 
-@pytest.mark.parametrize("name", ["ivdd", "iarray", "ise_driver"])
+@pytest.mark.parametrize("name", ["ivdd", "iarray", "ise_driver", "isequencer"])
 def test_energy_missing_branch_fails(name):
     vectors = short_vectors(ENERGY, currents=lambda index: CHARGES)
     del vectors[name]
@@ -295,7 +296,8 @@ def test_period_pass_needs_margin_and_no_lift():
 
 def energy_run(total=5.8):
     figures = {"errors": 0, "read_energy_pj": total, "control_pj": 1.3, "row_decoder_pj": 0.9,
-               "se_driver_pj": 0.6, "boost_pj": 0.001, "array_pj": 3.0, "unassigned_pj": 1e-13}
+               "se_driver_pj": 0.6, "boost_pj": 0.001, "array_pj": 2.9, "sequencer_pj": 0.1,
+               "unassigned_pj": 1e-13}
     return {"job": "energy_tt_1.80", "command": "signoff sim characterise/timing.toml energy --corner tt",
             "bench": "energy", "corner": "tt", "settings": {"vdd": "1.80", "low_range": 0},
             "exit": 0, "figures": figures, "message": "", "wall_s": 95.0, "cpu_s": 88.0,
@@ -322,7 +324,7 @@ def test_report_tables(tmp_path):
     runs, bound = setup_records()
     text = report.report(write_records(tmp_path / "runs.jsonl", runs + [bound, energy_run()]))
     assert "| ss | 1.40 V | low | 0.120 ns | 0.080 ns | 2 |" in text
-    assert "| tt | 1.80 V | normal | 0 | 5.800 | 1.300 | 0.900 | 0.600 | 0.001 | 3.000 | 1.0e-13 |" in text
+    assert "| tt | 1.80 V | normal | 0 | 5.800 | 1.300 | 0.900 | 0.600 | 0.001 | 2.900 | 0.100 | 1.0e-13 |" in text
     assert "| setup | low | 2 | 180 s | 170 s | 170 s |" in text
     assert "commit 1234567" in text
 
@@ -341,10 +343,11 @@ def test_report_incomplete_record_fails(tmp_path):
         report.report(write_records(tmp_path / "runs.jsonl", [record]))
 
 
-def test_report_energy_run_without_a_branch_fails(tmp_path):
+@pytest.mark.parametrize("name", ["boost_pj", "sequencer_pj"])
+def test_report_energy_run_without_a_branch_fails(tmp_path, name):
     record = energy_run()
-    del record["figures"]["boost_pj"]
-    with pytest.raises(report.ReportError, match="boost_pj"):
+    del record["figures"][name]
+    with pytest.raises(report.ReportError, match=name):
         report.report(write_records(tmp_path / "runs.jsonl", [record]))
 
 
