@@ -27,7 +27,8 @@ SLACKS = ["setup_slack_ns", "hold_slack_ns"]
 DELAYS = ["read_rise_min_ns", "read_fall_min_ns", "write_rise_min_ns",
           "write_fall_min_ns", "read_rise_max_ns", "read_fall_max_ns",
           "write_rise_max_ns", "write_fall_max_ns", "low_rise_max_ns",
-          "low_fall_max_ns", "boost_rise_max_ns", "boost_fall_max_ns"]
+          "low_fall_max_ns", "boost_rise_max_ns", "boost_fall_max_ns",
+          "boost_input_rise_max_ns", "boost_input_fall_max_ns"]
 STA_FIGURES = SLACKS + DELAYS + ["power_uw"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -129,9 +130,9 @@ def main():
     by_corner = {corner: run_sta(work, work / "results" / base, corner, pdk_root)
                  for corner in LIBERTY}
 
-    print(f"{'figure':<20}" + "".join(f"{corner:>10}" for corner in by_corner))
+    print(f"{'figure':<24}" + "".join(f"{corner:>10}" for corner in by_corner))
     for name in STA_FIGURES:
-        print(f"{name:<20}" + "".join(f"{figures[name]:>10.4f}"
+        print(f"{name:<24}" + "".join(f"{figures[name]:>10.4f}"
                                       for figures in by_corner.values()))
     print(f"route_violations = {violations}")
     for name in SLACKS:

@@ -51,6 +51,11 @@ foreach output {LOW BOOST} {
     }
 }
 
+# BOOST from the input pins, through the READ decode
+foreach {edge name} {-rise_to rise -fall_to fall} {
+    puts [format "boost_input_%s_max_ns = %.4f" $name [arrival $inputs BOOST $edge max]]
+}
+
 # ----------------------------------------------------------------------------
 # Power, inputs toggling at one edge in ten cycles
 # ----------------------------------------------------------------------------
