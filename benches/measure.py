@@ -112,6 +112,25 @@ def row_names():
     return [f"wl{row}" for row in range(pattern.WORDS)]
 
 
+def used_rows(cycles):
+    return sorted({cycle.address for cycle in cycles if cycle.kind in ("read", "write")})
+
+
+def cycle_end(waves, index):
+    """Next rising edge, or the end of the run after the last cycle."""
+    if index + 1 < len(waves.edges):
+        return waves.edges[index + 1]
+    return waves.time[-1]
+
+
+def clock_fall(waves, index):
+    start, stop = waves.edges[index], cycle_end(waves, index)
+    fall = crossings(waves.time, waves["clk"], waves.level, False, start, stop)
+    if fall.size == 0:
+        raise MeasureError(f"the clock never falls in cycle {index}")
+    return float(fall[0])
+
+
 # ----------------------------------------------------------------------------
 # Read checks
 # ----------------------------------------------------------------------------
@@ -275,6 +294,36 @@ def errors_and_rail(vectors, cycles):
     return {"errors": errors, "rail_max_v": float(np.max(rail))}
 
 
+def long_high(vectors, cycles=pattern.SCHEDULES["long_high"]):
+    """SE, RBL and Q outside reads, over every write and idle cycle after the
+    first access, from its edge to the next one (or the end of the run). Q
+    counts from the first read on, since it holds no word before."""
+    waves = Waveforms(vectors, cycles, ["rbl", "se"] + bit_names("q"))
+    errors, _ = read_results(waves)
+    accesses = [index for index, cycle in enumerate(cycles) if cycle.kind in ("read", "write")]
+    reads = [index for index, _ in waves.of_kind("read")]
+    if not reads:
+        raise MeasureError("the schedule has no read")
+
+    se_highest, rbl_lowest = [], []
+    changes = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "read" or index < accesses[0]:
+            continue
+        start, stop = waves.edges[index], cycle_end(waves, index)
+        _, se, rbl = window(waves.time, start, stop, waves["se"], waves["rbl"])
+        se_highest.append(np.max(se))
+        rbl_lowest.append(np.min(rbl))
+        if index > reads[0]:
+            for bit in range(pattern.BITS):
+                for rising in (True, False):
+                    changes += crossings(waves.time, waves[f"q{bit}"], waves.level, rising, start, stop).size
+    if not se_highest:
+        raise MeasureError("the schedule has no write or idle cycle after an access")
+    return {"errors": errors, "se_rest_max_v": float(max(se_highest)),
+            "rbl_rest_min_v": float(min(rbl_lowest)), "q_rest_changes": int(changes)}
+
+
 def range_change(vectors, cycles=pattern.SCHEDULES["range_change"]):
     return errors_and_rail(vectors, cycles)
 
@@ -290,10 +339,51 @@ def misuse(vectors, cycles=pattern.SCHEDULES["misuse"]):
 BRANCHES = ("control", "row_decoder", "se_driver", "boost", "array")
 
 
+def rest_lift(waves):
+    """Highest VDDA - VDD at rest. The windows are every idle cycle after the
+    first access, from its rising edge to the next one (or the end of the
+    run), and every write from its rising edge to the clock fall. The idle
+    cycle before the first access is left out, because the rail is still
+    settling there from the operating point."""
+    lift = waves["vdda"] - waves["vdd"]
+    accesses = [index for index, cycle in enumerate(waves.cycles) if cycle.kind in ("read", "write")]
+    if not accesses:
+        raise MeasureError("the schedule has no access")
+    highest = []
+    for index, cycle in enumerate(waves.cycles):
+        if cycle.kind == "idle" and index > accesses[0]:
+            stop = cycle_end(waves, index)
+        elif cycle.kind == "write":
+            stop = clock_fall(waves, index)
+        else:
+            continue
+        highest.append(np.max(window(waves.time, waves.edges[index], stop, lift)[1]))
+    if not highest:
+        raise MeasureError("the schedule has no idle cycle after an access and no write")
+    return float(max(highest))
+
+
+def low_range(waves):
+    """True when RANGE is high at every read edge, False when low at every one."""
+    levels = {value_at(waves.time, waves["range"], waves.edges[index]) > waves.level
+              for index, _ in waves.of_kind("read")}
+    if len(levels) != 1:
+        raise MeasureError("RANGE is not one level at every read" if levels else "the schedule has no read")
+    return levels.pop()
+
+
 def setup(vectors, cycles=pattern.SCHEDULES["setup"]):
-    waves = Waveforms(vectors, cycles, bit_names("q"))
+    """Bit errors and the array rail with inputs late. The least read lift is
+    given in the low range alone, since the normal range never lifts."""
+    names = ["vdd", "vdda", "range"] + bit_names("q") + [f"wl{row}" for row in used_rows(cycles)]
+    waves = Waveforms(vectors, cycles, names)
     errors, _ = read_results(waves)
-    return {"errors": errors}
+    figures = {"errors": errors,
+               "write_lift_max_v": lift_while_selected(waves, "write", np.max),
+               "rest_lift_v": rest_lift(waves)}
+    if low_range(waves):
+        figures["lift_min_v"] = lift_while_selected(waves, "read", np.min)
+    return figures
 
 
 def wordline_margin(waves, index, address):
@@ -352,7 +442,7 @@ def energy(vectors, cycles=pattern.SCHEDULES["energy"]):
 
 BENCHES = {"march": march, "split": split, "hold": hold, "holdtime": holdtime,
            "range_change": range_change, "misuse": misuse,
-           "setup": setup, "period": period, "energy": energy}
+           "setup": setup, "period": period, "energy": energy, "long_high": long_high}
 
 
 # ----------------------------------------------------------------------------

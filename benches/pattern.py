@@ -66,11 +66,11 @@ class Schedule:
     def reset(self):
         self.cycles.append(Cycle("reset"))
 
-    def idle(self, range=None, supply=None):
+    def idle(self, range=None, supply=None, long=False):
         """An idle cycle. RANGE takes its new level after the edge before it,
         so that LOW loads it at this cycle's edge, and the supply moves to the
         named level while the clock is high."""
-        self.cycles.append(Cycle("idle", range=range, supply=supply))
+        self.cycles.append(Cycle("idle", range=range, supply=supply, long=long))
 
     def write(self, address, data, long=False):
         self.memory[address] = data & MASK
@@ -198,6 +198,46 @@ def timing():
     return tuple(schedule.cycles)
 
 
+def setup():
+    """Writes and idle cycles right after reads, reads right after writes and
+    idle cycles, on words 3 and 12. As in timing(), every read after the first
+    returns the complement of the read before it."""
+    schedule = Schedule()
+    schedule.start()
+    schedule.write(3, 0x5555)
+    schedule.write(12, 0xAAAA)
+    schedule.read(3)
+    schedule.idle()
+    schedule.read(12)
+    schedule.write(12, 0x5555)
+    schedule.read(12)
+    schedule.write(3, 0xAAAA)
+    schedule.read(3)
+    schedule.idle()
+    schedule.read(12)
+    schedule.read(3)
+    schedule.write(3, 0x5555)
+    schedule.read(3)
+    schedule.idle()
+    return tuple(schedule.cycles)
+
+
+def long_high():
+    """A write and an idle cycle with a long clock-high time, each followed
+    by a read, after a read that sets Q."""
+    schedule = Schedule()
+    schedule.start()
+    schedule.write(5, 0x5555)
+    schedule.write(10, 0x5555)
+    schedule.read(5)
+    schedule.write(10, 0xAAAA, long=True)
+    schedule.read(10)
+    schedule.idle(long=True)
+    schedule.read(5)
+    schedule.idle()
+    return tuple(schedule.cycles)
+
+
 def energy():
     """Reads that flip every bitline pair and every Q bit."""
     schedule = Schedule()
@@ -213,7 +253,7 @@ def energy():
 
 SCHEDULES = {"march": march(), "split": split(), "hold": hold(), "holdtime": holdtime(),
              "range_change": range_change(), "misuse": misuse(),
-             "setup": timing(), "period": timing(), "energy": energy()}
+             "setup": setup(), "period": timing(), "energy": energy(), "long_high": long_high()}
 
 # Benches whose inputs change at the deck parameter tin after the edge
 SWEPT_HOLD = ("holdtime", "setup")

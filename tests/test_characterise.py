@@ -114,21 +114,6 @@ def short_vectors(cycles, q_wrong=(), wordline_fall=lambda index: 3 * NS, write_
 
 
 # ----------------------------------------------------------------------------
-# Setup
-# ----------------------------------------------------------------------------
-
-def test_setup_clean_and_wrong_bits():
-    assert measure.setup(short_vectors(SETUP)) == {"errors": 0}
-    last = reads(SETUP)[-1]
-    assert measure.setup(short_vectors(SETUP, q_wrong={(last, 2), (last, 15)}))["errors"] == 2
-
-
-def test_setup_wrong_schedule_fails():
-    with pytest.raises(measure.MeasureError, match="edges"):
-        measure.setup(short_vectors(ENERGY))
-
-
-# ----------------------------------------------------------------------------
 # Period
 # ----------------------------------------------------------------------------
 
@@ -277,6 +262,23 @@ def test_search_stops_when_the_pass_end_fails():
 def test_search_stops_when_the_fail_end_passes():
     bound, tried = threshold_search(-1.0)
     assert bound["passing"] == -0.4 and bound["failing"] is None and len(tried) == 2
+
+
+@pytest.mark.parametrize("low", [0, 1])
+def test_setup_pass_needs_the_rail(low):
+    figures = {"errors": 0, "write_lift_max_v": 0.001, "rest_lift_v": 0.0012, "lift_min_v": 0.18}
+    record = {"exit": 0, "figures": figures}
+    assert run.setup_clean(record, low)
+    for name, value in (("errors", 1), ("write_lift_max_v", 0.21), ("rest_lift_v", 0.03)):
+        assert not run.setup_clean(dict(record, figures=dict(figures, **{name: value})), low)
+    assert not run.setup_clean(dict(record, exit=1), low)
+    assert not run.setup_clean({"exit": 0, "figures": {"errors": 0}}, low)
+
+    # an unlifted read fails the low range alone
+    unlifted = dict(record, figures=dict(figures, lift_min_v=-0.008))
+    assert run.setup_clean(unlifted, low) == (not low)
+    missing = dict(record, figures={name: value for name, value in figures.items() if name != "lift_min_v"})
+    assert run.setup_clean(missing, low) == (not low)
 
 
 def test_period_pass_needs_margin_and_no_lift():

@@ -505,6 +505,271 @@ def test_hold_short_rest_fails():
 
 
 # ----------------------------------------------------------------------------
+# Setup waveforms
+# ----------------------------------------------------------------------------
+
+SETUP = pattern.SCHEDULES["setup"]
+SETUP_READS = [index for index, cycle in enumerate(SETUP) if cycle.kind == "read"]
+SETUP_WRITES = [index for index, cycle in enumerate(SETUP) if cycle.kind == "write"]
+SETUP_IDLES = [index for index, cycle in enumerate(SETUP) if cycle.kind == "idle"]
+
+
+def setup_vectors(read_lift=lambda index: 0.2, write_lift=lambda index: 0.004, rest=(),
+                  range_signal=None, q_wrong=(), read_wordlines=True):
+    """Reads lift VDDA from 0.3 ns to 3.5 ns after the edge, writes from 0.3 ns
+    to 4.7 ns (the clock falls at 5 ns); rest adds (cycle, time after the edge,
+    lift) pulses of 0.5 ns."""
+    clk, edges, end = clock(SETUP)
+    q = [Signal() for _ in range(16)]
+    wl = [Signal() for _ in range(16)]
+    pulses = []
+    for index, cycle in enumerate(SETUP):
+        edge = edges[index]
+        if cycle.kind == "read":
+            if read_wordlines:
+                wl[cycle.address].pulse(edge + 0.5 * NS, edge + 3 * NS, VSUP)
+            pulses.append((edge + 0.3 * NS, edge + 3.5 * NS, read_lift(index)))
+            for bit in range(16):
+                one = bool(cycle.expect >> bit & 1) != ((index, bit) in q_wrong)
+                if q[bit].level != VSUP * one:
+                    q[bit].ramp(edge + 2 * NS, VSUP * one)
+        elif cycle.kind == "write":
+            wl[cycle.address].pulse(edge + 0.5 * NS, edge + 4.5 * NS, VSUP)
+            pulses.append((edge + 0.3 * NS, edge + 4.7 * NS, write_lift(index)))
+    pulses += [(edges[index] + time, edges[index] + time + 0.5 * NS, lift) for index, time, lift in rest]
+    vdda = Signal(VDD)
+    for start, stop, lift in sorted(pulses):
+        vdda.pulse(start, stop, VDD + lift)
+
+    signals = {"clk": clk, "vsup": constant(VSUP), "vdd": constant(VDD), "vdda": vdda,
+               "range": range_signal or constant(VSUP)}
+    signals.update({f"q{bit}": q[bit] for bit in range(16)})
+    signals.update({f"wl{row}": wl[row] for row in (3, 12)})
+    return sampled(signals, end)
+
+
+def test_setup_schedule_follows_reads_and_is_not_the_period_one():
+    kinds = [cycle.kind for cycle in SETUP]
+    pairs = set(zip(kinds, kinds[1:]))
+    assert {("read", "write"), ("read", "idle"), ("write", "read"), ("idle", "read")} <= pairs
+    assert SETUP != pattern.SCHEDULES["period"]
+
+
+def test_setup_clean():
+    figures = measure.setup(setup_vectors())
+    assert figures["errors"] == 0
+    assert figures["write_lift_max_v"] == pytest.approx(0.004, abs=1e-9)
+    assert figures["lift_min_v"] == pytest.approx(0.2, abs=1e-9)
+    # the write lift lies inside each write's clock-high window
+    assert figures["rest_lift_v"] == pytest.approx(0.004, abs=1e-9)
+
+
+def test_setup_counts_wrong_bits():
+    last = SETUP_READS[-1]
+    vectors = setup_vectors(q_wrong={(last, 2), (last, 15)})
+    assert measure.setup(vectors)["errors"] == 2
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_setup_write_lift_worst_write(order):
+    worst = SETUP_WRITES[worst_at(order, len(SETUP_WRITES))]
+    vectors = setup_vectors(write_lift=lambda index: 0.21 if index == worst else -0.003)
+    figures = measure.setup(vectors)
+    assert figures["write_lift_max_v"] == pytest.approx(0.21, abs=1e-9)
+    assert figures["rest_lift_v"] == pytest.approx(0.21, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_setup_lift_min_worst_read(order):
+    worst = SETUP_READS[worst_at(order, len(SETUP_READS))]
+    vectors = setup_vectors(read_lift=lambda index: 0.001 if index == worst else 0.2)
+    assert measure.setup(vectors)["lift_min_v"] == pytest.approx(0.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_setup_rest_lift_worst_idle(order):
+    idles = [index for index in SETUP_IDLES if index > SETUP_WRITES[0]]
+    lifts = [0.01] * len(idles)
+    lifts[worst_at(order, len(idles))] = 0.03
+    rest = [(index, 7 * NS, lift) for index, lift in zip(idles, lifts)]
+    figures = measure.setup(setup_vectors(write_lift=lambda index: -0.003, rest=rest))
+    assert figures["rest_lift_v"] == pytest.approx(0.03, abs=1e-9)
+    assert figures["write_lift_max_v"] == pytest.approx(-0.003, abs=1e-9)
+
+
+def test_setup_rest_lift_windows():
+    # Left out: the start-up idle cycle, a write's clock-low time and a read.
+    # Counted: an idle cycle's clock-low time, up to its next edge.
+    write, read = SETUP_WRITES[1], SETUP_READS[0]
+    outside = [(2, 1 * NS, 0.3), (write, 6 * NS, 0.2), (read, 6 * NS, 0.25)]
+    inside = [(SETUP_IDLES[1], 9.4 * NS, 0.05)]
+    figures = measure.setup(setup_vectors(write_lift=lambda index: 0.0, rest=outside + inside))
+    assert figures["rest_lift_v"] == pytest.approx(0.05, abs=1e-9)
+    assert figures["lift_min_v"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_setup_rest_lift_after_the_last_edge():
+    last = len(SETUP) - 1
+    assert SETUP[last].kind == "idle"
+    figures = measure.setup(setup_vectors(write_lift=lambda index: 0.0, rest=[(last, 6 * NS, 0.07)]))
+    assert figures["rest_lift_v"] == pytest.approx(0.07, abs=1e-9)
+
+
+def test_setup_normal_range_has_no_read_lift():
+    figures = measure.setup(setup_vectors(range_signal=constant(0.0)))
+    assert "lift_min_v" not in figures
+    assert figures["write_lift_max_v"] == pytest.approx(0.004, abs=1e-9)
+
+
+def test_setup_range_changing_fails():
+    range_signal = Signal()
+    range_signal.ramp(100 * NS, VSUP)
+    with pytest.raises(measure.MeasureError, match="RANGE"):
+        measure.setup(setup_vectors(range_signal=range_signal))
+
+
+def test_setup_without_read_wordline_fails():
+    with pytest.raises(measure.MeasureError, match="read wordline"):
+        measure.setup(setup_vectors(read_wordlines=False))
+
+
+def test_setup_wrong_schedule_fails():
+    with pytest.raises(measure.MeasureError, match="edges"):
+        measure.setup(setup_vectors(), cycles=pattern.SCHEDULES["period"])
+
+
+@pytest.mark.parametrize("name", ["vdda", "vdd", "range", "wl12", "q0", "clk"])
+def test_setup_missing_vector_fails(name):
+    vectors = setup_vectors()
+    del vectors[name]
+    with pytest.raises((rawfile.RawFileError, measure.MeasureError), match=name):
+        measure.setup(vectors)
+
+
+def test_setup_command_prints_figures(tmp_path):
+    path = write_raw(tmp_path / "setup.raw", setup_vectors())
+    result = run("setup", path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["errors", "write_lift_max_v", "rest_lift_v", "lift_min_v"]
+    assert float(figures["lift_min_v"]) == pytest.approx(0.2, rel=1e-5)
+
+
+def test_setup_command_garbled_file_fails(tmp_path):
+    path = write_raw(tmp_path / "setup.raw", setup_vectors())
+    data = bytearray(path.read_bytes())
+    data[:40] = b"x" * 40
+    path.write_bytes(bytes(data))
+    result = run("setup", path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Long clock-high waveforms
+# ----------------------------------------------------------------------------
+
+LONG_HIGH = pattern.SCHEDULES["long_high"]
+LONG_READS = [index for index, cycle in enumerate(LONG_HIGH) if cycle.kind == "read"]
+LONG_OTHERS = [index for index, cycle in enumerate(LONG_HIGH) if cycle.kind != "read" and index > 2]
+
+
+def long_high_vectors(se_pulses=(), rbl_dips=(), glitches=(), q_wrong=()):
+    """SE fires 2 ns into each read and RBL falls to 0.6 V there; se_pulses and
+    rbl_dips add (cycle, time after the edge, level) pulses of 1 ns, glitches
+    (cycle, time after the edge, bit) pulses of Q to the other rail."""
+    clk, edges, end = clock(LONG_HIGH)
+    q = [Signal() for _ in range(16)]
+    se = Signal()
+    rbl = Signal(VSUP)
+    se_events = [(edges[index] + 2 * NS, VSUP) for index in LONG_READS]
+    se_events += [(edges[index] + time, level) for index, time, level in se_pulses]
+    for start, level in sorted(se_events):
+        se.pulse(start, start + 1 * NS, level)
+    rbl_events = [(edges[index] + 1 * NS, 0.6) for index in LONG_READS]
+    rbl_events += [(edges[index] + time, level) for index, time, level in rbl_dips]
+    for start, level in sorted(rbl_events):
+        rbl.pulse(start, start + 1 * NS, level)
+
+    events = []
+    for index, cycle in enumerate(LONG_HIGH):
+        if cycle.kind == "read":
+            for bit in range(16):
+                one = bool(cycle.expect >> bit & 1) != ((index, bit) in q_wrong)
+                events.append((edges[index] + 2.5 * NS, bit, VSUP * one, None))
+    events += [(edges[index] + time, bit, None, 1 * NS) for index, time, bit in glitches]
+    for start, bit, level, width in sorted(events, key=lambda event: event[0]):
+        if width is None:
+            if q[bit].level != level:
+                q[bit].ramp(start, level)
+        else:
+            q[bit].pulse(start, start + width, VSUP - q[bit].level)
+
+    signals = {"clk": clk, "vsup": constant(VSUP), "se": se, "rbl": rbl}
+    signals.update({f"q{bit}": q[bit] for bit in range(16)})
+    return sampled(signals, end)
+
+
+def test_long_high_schedule():
+    kinds = [(cycle.kind, cycle.long) for cycle in LONG_HIGH]
+    assert ("write", True) in kinds and ("idle", True) in kinds
+    for index, cycle in enumerate(LONG_HIGH):
+        if cycle.long:
+            assert LONG_HIGH[index + 1].kind == "read"
+
+
+def test_long_high_clean():
+    figures = measure.long_high(long_high_vectors())
+    assert figures == {"errors": 0, "se_rest_max_v": pytest.approx(0.0, abs=1e-12),
+                       "rbl_rest_min_v": pytest.approx(VSUP, abs=1e-12), "q_rest_changes": 0}
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_long_high_se_and_rbl_worst_cycle(order):
+    first, last = LONG_OTHERS[0], LONG_OTHERS[-1]
+    worst, other = (first, last) if order == "first" else (last, first)
+    se_pulses = [(worst, 3 * NS, 0.9), (other, 3 * NS, 0.3)]
+    rbl_dips = [(worst, 6 * NS, 0.4), (other, 6 * NS, 1.2)]
+    figures = measure.long_high(long_high_vectors(se_pulses=se_pulses, rbl_dips=rbl_dips))
+    assert figures["se_rest_max_v"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["rbl_rest_min_v"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_long_high_reads_are_left_out():
+    # SE and RBL move in every read; a Q glitch in a read is a read matter
+    figures = measure.long_high(long_high_vectors(glitches=[(LONG_READS[1], 6 * NS, 4)]))
+    assert figures["se_rest_max_v"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["q_rest_changes"] == 0
+
+
+def test_long_high_counts_q_changes_outside_reads():
+    long_write = next(index for index in LONG_OTHERS if LONG_HIGH[index].long)
+    before_read = LONG_OTHERS[0]
+    glitches = [(long_write, 20 * NS, 3), (long_write, 30 * NS, 9), (before_read, 3 * NS, 1)]
+    figures = measure.long_high(long_high_vectors(glitches=glitches))
+    # each glitch crosses twice; Q holds no word before the first read
+    assert figures["q_rest_changes"] == 4
+    assert figures["errors"] == 0
+
+
+def test_long_high_counts_wrong_bits():
+    vectors = long_high_vectors(q_wrong={(LONG_READS[-1], 0), (LONG_READS[-1], 7)})
+    assert measure.long_high(vectors)["errors"] == 2
+
+
+@pytest.mark.parametrize("name", ["se", "rbl", "q15"])
+def test_long_high_missing_vector_fails(name):
+    vectors = long_high_vectors()
+    del vectors[name]
+    with pytest.raises(rawfile.RawFileError, match=name):
+        measure.long_high(vectors)
+
+
+def test_long_high_wrong_schedule_fails():
+    with pytest.raises(measure.MeasureError, match="edges"):
+        measure.long_high(long_high_vectors(), cycles=SETUP)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
