@@ -96,7 +96,9 @@ def report(path):
     if searched:
         lines += ["", "## Setup", "",
                   "Each search bisects the setup time tsu of every input but RANGE. A pass is a run",
-                  "with zero bit errors.", ""]
+                  "with zero bit errors and at most 20 mV of lift on VDDA while a write wordline is",
+                  "high, in an idle cycle or in the clock-high time of a write. In the low range every",
+                  "read must also lift VDDA by at least 0.15 V while its wordline is high.", ""]
         lines += head(["Corner", "Supply", "Range", "Passes at", "Fails at", "Runs"])
         for bound in searched:
             count = sum(run["job"] == bound["job"] for run in runs)

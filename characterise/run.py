@@ -34,9 +34,15 @@ SETUP_POINTS = (
     ("ff", "1.60", 1),
 )
 
-# Search bounds in ns: first the value that must fail, then the one that must pass
-SETUP_BOUNDS = (0.0, 0.8)
+# Search bounds in ns by range: first the value that must fail, then the one
+# that must pass. In the low range the sequencer model brings BOOST to its
+# latch 3.5 ns after CEN or WEN, so the search starts higher there.
+SETUP_BOUNDS = {0: (0.0, 0.8), 1: (2.4, 4.8)}
 SETUP_STEP = 0.05
+
+# Rail limits of a passing run, in V
+LIFT_MAX = 0.02
+READ_LIFT_MIN = 0.15
 
 # Corner, supply, range, clock-high bounds, step and the margin added to each limit
 PERIOD_POINTS = (
@@ -150,10 +156,20 @@ def clean(record):
     return record["exit"] == 0 and record["figures"].get("errors") == 0
 
 
+def setup_clean(record, low):
+    """No bit error, no lift in a write or at rest, and every low-range read lifted."""
+    figures = record["figures"]
+    rail = (figures.get("write_lift_max_v", 1) <= LIFT_MAX
+            and figures.get("rest_lift_v", 1) <= LIFT_MAX)
+    if low:
+        rail = rail and figures.get("lift_min_v", 0) >= READ_LIFT_MIN
+    return clean(record) and rail
+
+
 def period_clean(record):
     figures = record["figures"]
     return (clean(record) and figures.get("wordline_margin_ns", -1) > 0
-            and figures.get("write_lift_max_v", 1) <= 0.02)
+            and figures.get("write_lift_max_v", 1) <= LIFT_MAX)
 
 
 def search(job, fail, passing, step, attempt, passed):
@@ -198,7 +214,8 @@ def setup_job(source, corner, vdd, low):
         return simulate(job, "setup", corner,
                         {"vdd": vdd, "low_range": low, "tsu": nanoseconds(value)}, source)
 
-    bound = search(job, *SETUP_BOUNDS, SETUP_STEP, attempt, clean)
+    bound = search(job, *SETUP_BOUNDS[low], SETUP_STEP, attempt,
+                   lambda record: setup_clean(record, low))
     return [log_bound(bound, parameter="tsu", corner=corner, vdd=vdd, low_range=low)]
 
 
