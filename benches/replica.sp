@@ -6,7 +6,9 @@ sram16x16 replica: read wordline to sense enable
 * the same instant. split_at_se_mv is the data column's split when SE crosses
 * half supply, and se_lead_ns is how long SE follows the data column's 50 mV
 * split (negative when SE fires first). low_n_v is LOW_N as RWL crosses half
-* supply.
+* supply. rbl_floor_mv is the least RBL and replica_rail_ua the mean current
+* that the replica column draws from VDDA, both from RWL crossing half supply
+* to the end of the run, while RWL stays high.
 
 .include ../cells/replica_column.sp
 .include ../cells/se_driver.sp
@@ -76,7 +78,8 @@ Cwl  WL  0 13f
 * ----------------------------------------------------------------------------
 * Replica path
 * ----------------------------------------------------------------------------
-Xreplica RBL RWL LOW_N PCHG_N VDDA VDD 0 replica_column
+Vrepl    VDDA vdda_replica 0
+Xreplica RBL RWL LOW_N PCHG_N vdda_replica VDD 0 replica_column
 Xse      RBL READ_L SE SEB VDD 0 se_driver
 
 * ----------------------------------------------------------------------------
@@ -180,7 +183,7 @@ Cseb SEB 0 12f
 
 .control
 set num_threads=1
-save RWL WL RBL SE SEB VDD LOW_N bl blb
+save RWL WL RBL SE SEB VDD LOW_N bl blb vrepl#branch
 run
 
 let half  = v(VDD)[0] / 2
@@ -198,6 +201,9 @@ meas tran t_50mv       WHEN split=0.05 RISE=1
 meas tran t_se         WHEN v(SE)=$&half RISE=1
 meas tran split_at_se  FIND split  WHEN v(SE)=$&half RISE=1
 meas tran low_n_v      FIND v(LOW_N) WHEN v(RWL)=$&half RISE=1
+meas tran t_rwl        WHEN v(RWL)=$&half RISE=1
+meas tran rbl_floor    MIN v(RBL) FROM=$&t_rwl TO=8n
+meas tran rail_mean    AVG i(vrepl) FROM=$&t_rwl TO=8n
 
 let rwl_to_se_ns   = rwl_to_se_s * 1e9
 let rwl_to_rbl_ns  = rwl_to_rbl_s * 1e9
@@ -207,6 +213,8 @@ let se_to_seb_ns   = se_to_seb_s * 1e9
 let wl_to_50mv_ns  = wl_to_50mv_s * 1e9
 let se_lead_ns     = (t_se - t_50mv) * 1e9
 let split_at_se_mv = split_at_se * 1e3
+let rbl_floor_mv   = rbl_floor * 1e3
+let replica_rail_ua = rail_mean * 1e6
 echo "rwl_to_se_ns = $&rwl_to_se_ns"
 echo "rwl_to_rbl_ns = $&rwl_to_rbl_ns"
 echo "rbl_to_se_ns = $&rbl_to_se_ns"
@@ -215,6 +223,8 @@ echo "se_to_seb_ns = $&se_to_seb_ns"
 echo "wl_to_50mv_ns = $&wl_to_50mv_ns"
 echo "se_lead_ns = $&se_lead_ns"
 echo "split_at_se_mv = $&split_at_se_mv"
+echo "rbl_floor_mv = $&rbl_floor_mv"
+echo "replica_rail_ua = $&replica_rail_ua"
 .endc
 
 .end
