@@ -12,7 +12,7 @@ BLOCK_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
 CROSSINGS := $(filter-out crossings/corners.toml,$(wildcard crossings/*.toml))
 CORNER    ?= tt
 
-GENERATED := cells/row_decoder.sp cells/hier/column.sp cells/hier/array.sp \
+GENERATED := cells/row_decoder.sp cells/replica_column.sp cells/hier/column.sp cells/hier/array.sp \
              $(wildcard benches/*_stimulus.inc)
 
 .PHONY: all rtl layout generated generated-check test march split crossings check pending clean
@@ -41,6 +41,7 @@ layout:
 # ----------------------------------------------------------------------------
 generated:
 	$(PYTHON) cells/gen_row_decoder.py
+	$(PYTHON) cells/gen_replica_column.py
 	$(PYTHON) cells/hier/gen_hier.py
 	$(PYTHON) benches/pattern.py
 	$(PYTHON) benches/cycles_stimulus.py

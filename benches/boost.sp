@@ -82,7 +82,7 @@ Xrow15 vdd vdd 0 vdda 0 cell_row
 .ic v(xrow12.q)={vdd} v(xrow12.qb)=0 v(xrow13.q)=0 v(xrow13.qb)={vdd}
 .ic v(xrow14.q)={vdd} v(xrow14.qb)=0 v(xrow15.q)=0 v(xrow15.qb)={vdd}
 
-* replica column in the low range, precharging RBL
+* replica column with its wordlines low, precharging RBL
 Xreplica rbl 0 0 0 vdda vdd 0 replica_column
 
 * wire and n-well, as in the array level

@@ -2,8 +2,8 @@ sram16x16 replica: read wordline to sense enable
 * ============================================================================
 * replica.sp : replica timing against a data column
 * ============================================================================
-* RWL and one data wordline rise from copies of the row decoder's driver at
-* the same instant. split_at_se_mv is the data column's split when SE crosses
+* RWL, RWLC and one data wordline rise from copies of the row decoder's rows
+* as WLEN_N falls. split_at_se_mv is the data column's split when SE crosses
 * half supply, and se_lead_ns is how long SE follows the data column's 50 mV
 * split (negative when SE fires first). low_n_v is LOW_N as RWL crosses half
 * supply. rbl_floor_mv is the least RBL and replica_rail_ua the mean current
@@ -45,8 +45,8 @@ Vlow  low_s  0 PWL(0 {vdd} {tlow} {vdd} {tlow + edge} {low_range ? vdd : 0})
 Rlow  low_s  low_latch 500
 Vpch  pch_s  0 PWL(0 0 {tpch} 0 {tpch + edge} {vdd})
 Rpch  pch_s  PCHG_N 500
-Vrow  row_s  0 PWL(0 0 {trwl} 0 {trwl + edge} {vdd})
-Rrow  row_s  row_n 500
+Vwlen wlen_s 0 PWL(0 {vdd} {trwl} {vdd} {trwl + edge} 0)
+Rwlen wlen_s WLEN_N 500
 Vdrv  drv_s  0 0
 Rdrv  drv_s  WDRV 500
 
@@ -59,27 +59,61 @@ XLAN LOW_N low_latch 0   0   sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 XLAP LOW_N low_latch VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
-* Wordline drivers, last two stages of the row decoder
+* Wordline rows, copies of the row decoder's
 * ----------------------------------------------------------------------------
-XRBP rwl_b row_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRBN rwl_b row_n 0   0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XRDP RWL   rwl_b VDD VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
-XRDN RWL   rwl_b 0   0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* WLEN_N starts all three. RWLC takes the latched range as the decoder does,
+* so it rises with RWL in the normal range only.
+XRDIP  read_n  READ_L  VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XRDIN  read_n  READ_L  0       0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XRLIP  low     LOW_N   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XRLIN  low     LOW_N   0       0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-XWBP wl_b  row_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XWBN wl_b  row_n 0   0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XWDP WL    wl_b  VDD VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
-XWDN WL    wl_b  0   0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* RWL
+XRRP1  rr_p1   read_n  VDD     VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRRP2  rr_p2   0       rr_p1   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRRP3  rr_n3   WLEN_N  rr_p2   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRRN1  rr_n3   read_n  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRRN2  rr_n3   0       0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRRN3  rr_n3   WLEN_N  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRRBP  rr_b    rr_n3   VDD     VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XRRBN  rr_b    rr_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRRDP  RWL     rr_b    VDD     VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+XRRDN  RWL     rr_b    0       0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* RWLC
+XRCP1  rc_p1   read_n  VDD     VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRCP2  rc_p2   low     rc_p1   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRCP3  rc_n3   WLEN_N  rc_p2   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRCN1  rc_n3   read_n  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRCN2  rc_n3   low     0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRCN3  rc_n3   WLEN_N  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRCBP  rc_b    rc_n3   VDD     VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XRCBN  rc_b    rc_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRCDP  RWLC    rc_b    VDD     VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+XRCDN  RWLC    rc_b    0       0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* data row, both predecode lines selected
+XRWP1  rw_p1   0       VDD     VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRWP2  rw_p2   0       rw_p1   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRWP3  rw_n3   WLEN_N  rw_p2   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRWN1  rw_n3   0       0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRWN2  rw_n3   0       0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRWN3  rw_n3   WLEN_N  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRWBP  rw_b    rw_n3   VDD     VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XRWBN  rw_b    rw_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XRWDP  WL      rw_b    VDD     VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+XRWDN  WL      rw_b    0       0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * wordline wires across the row
-Crwl RWL 0 13f
-Cwl  WL  0 13f
+Crwl  RWL  0 13f
+Crwlc RWLC 0 13f
+Cwl   WL   0 13f
 
 * ----------------------------------------------------------------------------
 * Replica path
 * ----------------------------------------------------------------------------
 Vrepl    VDDA vdda_replica 0
-Xreplica RBL RWL LOW_N PCHG_N vdda_replica VDD 0 replica_column
+Xreplica RBL RWL RWLC PCHG_N vdda_replica VDD 0 replica_column
 Xse      RBL READ_L SE SEB VDD 0 se_driver
 
 * ----------------------------------------------------------------------------
@@ -183,7 +217,7 @@ Cseb SEB 0 12f
 
 .control
 set num_threads=1
-save RWL WL RBL SE SEB VDD LOW_N bl blb vrepl#branch
+save RWL RWLC WL RBL SE SEB VDD LOW_N bl blb vrepl#branch
 run
 
 let half  = v(VDD)[0] / 2

@@ -80,8 +80,10 @@ def main():
         "* The dummy row DWL is driven from WLEN_N through the same gates as a",
         "* data row and carries the same 32 pass-gate loads, so WL_OFF rises only",
         "* once every wordline is down. WL_OFF is skewed low to leave margin.",
+        "* RWLC is a copy of the RWL row whose spare input takes the latched range,",
+        "* so it rises with RWL in normal-range reads and stays low in the low range.",
         "",
-        f".subckt row_decoder A0 A1 A2 A3 OPEN OPEN_N WLEN_N READ_L {wordlines} RWL DWL WL_OFF VDD VSS",
+        f".subckt row_decoder A0 A1 A2 A3 OPEN OPEN_N WLEN_N READ_L LOW_N {wordlines} RWL RWLC DWL WL_OFF VDD VSS",
         "",
         "* " + "-" * 76,
         "* Address latches, transparent while OPEN",
@@ -100,9 +102,11 @@ def main():
         lines.append(f"* row {row_index}")
         lines += row(f"R{row_index}", f"WL{row_index}", f"pl_n{row_index % 4}", f"ph_n{row_index // 4}",
                      "WLEN_N", "three in series")
-    lines += ["", "* " + "-" * 76, "* Replica wordline, reads only", "* " + "-" * 76]
+    lines += ["", "* " + "-" * 76, "* Replica wordlines, reads only", "* " + "-" * 76]
     lines += inverter("RDI", "read_n", "READ_L", 0.42, 0.84, "minimum", "balanced")
     lines += row("RR", "RWL", "read_n", "VSS", "WLEN_N", "three in series as a data row")
+    lines += inverter("RLI", "low", "LOW_N", 0.42, 0.84, "minimum", "balanced")
+    lines += row("RC", "RWLC", "read_n", "low", "WLEN_N", "three in series as a data row")
     lines += ["", "* " + "-" * 76, "* Dummy wordline and WL_OFF", "* " + "-" * 76]
     lines += row("RD", "DWL", "VSS", "VSS", "WLEN_N", "three in series as a data row")
     for load in range(32):

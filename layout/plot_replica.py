@@ -38,6 +38,6 @@ if __name__ == "__main__":
     source = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/layout")
     target = ROOT / "doc/plots"
     picture(source / "bitcell.gds", target / "layout_bitcell.png", 500)
-    # the lower end of the column: precharge, RWL load and the four discharging cells
-    picture(source / "replica_column.gds", target / "layout_replica_column.png", 260, (-0.3, -9.2, 5.3, 18.2))
+    # the lower end of the column: precharge, RWLC and RWL loads and the four discharging cells
+    picture(source / "replica_column.gds", target / "layout_replica_column.png", 260, (-0.3, -15.0, 5.3, 18.2))
     picture(source / "se_driver.gds", target / "layout_se_driver.png", 700)

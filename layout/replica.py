@@ -8,8 +8,10 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cells"))
 import tech  # noqa: E402
 from column import CUT, PITCH, BL_X, BLB_X, TRACK, Sheet  # noqa: E402
+from gen_replica_column import ROWS, load_gates, wordline_cells  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bitcell plan, um
@@ -39,13 +41,14 @@ RIGHT_PAD = 2.90     # q onto the right gate
 
 # replica column tracks on metal 2
 RWL_X  = 1.50
-LOW_X  = 2.02
+RWLC_X = 2.02
 VSS_X  = 2.50
 VDDA_X = 3.30
 
-# RWL load, two pairs of rows with six gates each
-LOAD_CONTACTS = [1.06 + 0.48 * index for index in range(7)]
-LOAD_GATES    = [1.30 + 0.48 * index for index in range(6)]
+# wordline load, pairs of rows under one poly bar, at most seven gates a row
+LOAD_PITCH = 0.48
+LOAD_FIRST = 1.06
+LOAD_ROW   = 7
 
 
 def mirror_x(x):
@@ -78,8 +81,7 @@ def port2(sheet, text, x, y0, y1, width=TRACK):
 # ----------------------------------------------------------------------------
 # Bitcell
 # ----------------------------------------------------------------------------
-def draw_bitcell(layout, name="bitcell", ports=True, strap=True):
-    """strap=False leaves the left gate off qb, for a gate driven from outside."""
+def draw_bitcell(layout, name="bitcell", ports=True):
     sheet = Sheet(layout, name)
     box = sheet.box
     top = HEIGHT
@@ -137,8 +139,7 @@ def draw_bitcell(layout, name="bitcell", ports=True, strap=True):
     box("li", Q_C - CUT / 2, Q_Y - CUT / 2, RIGHT_PAD, Q_Y + CUT / 2)
     box("poly", LEFT_PAD, QB_Y - 0.10, PD_G + 0.075, QB_Y + 0.10)
     sheet.poly_contact(LEFT_PAD, QB_Y, across=True)
-    if strap:
-        box("li", LEFT_PAD, QB_Y - CUT / 2, mirror_x(Q_C) + CUT / 2, QB_Y + CUT / 2)
+    box("li", LEFT_PAD, QB_Y - CUT / 2, mirror_x(Q_C) + CUT / 2, QB_Y + CUT / 2)
 
     if ports:
         sheet.port("met1", "VSS", 0.1, 0.05, 0.6, RAIL - 0.05)
@@ -153,28 +154,31 @@ def draw_bitcell(layout, name="bitcell", ports=True, strap=True):
 # ----------------------------------------------------------------------------
 # Replica column
 # ----------------------------------------------------------------------------
-def draw_load_pair(sheet, top):
-    """Two rows of six RWL load gates under one poly bar, taps above and below.
+def draw_load_pair(sheet, top, gates, track_x):
+    """Two rows of wordline load gates under one poly bar, taps above and below.
 
-    top is the upper tap's lower edge; returns the lower tap's lower edge.
+    top is the upper tap's lower edge; returns the lower tap's lower edge and
+    the bar's height.
     """
     box = sheet.box
+    contacts = [LOAD_FIRST + LOAD_PITCH * index for index in range(gates + 1)]
+    centres = [x + LOAD_PITCH / 2 for x in contacts[:-1]]
     row_a = (top - 0.31 - PG_W, top - 0.31)
     bar = row_a[0] - 0.30
     row_b = (bar - 0.30 - PG_W, bar - 0.30)
     tap = (row_b[0] - 0.31 - 0.41, row_b[0] - 0.31)
 
     for row, li_end in ((row_a, top + 0.20), (row_b, tap[1] - 0.205)):
-        box("diff", LOAD_CONTACTS[0] - 0.145, row[0], LOAD_CONTACTS[-1] + 0.145, row[1])
-        for x in LOAD_CONTACTS:
+        box("diff", contacts[0] - 0.145, row[0], contacts[-1] + 0.145, row[1])
+        for x in contacts:
             sheet.contact_column(x, row[0] + 0.06, row[1] - 0.06,
                                  li_y0=min(li_end, row[0]), li_y1=max(li_end, row[1]))
-    for x in LOAD_GATES:
+    for x in centres:
         sheet.gate(x, 0.15, row_b[0] - 0.13, row_a[1] + 0.13)
-    box("poly", LOAD_GATES[0] - 0.075, bar - 0.135, LOAD_GATES[-1] + 0.075, bar + 0.135)
-    sheet.poly_contact(RWL_X, bar, across=True)
-    sheet.mcon(RWL_X, bar)
-    via(sheet, RWL_X, bar)
+    box("poly", centres[0] - 0.075, bar - 0.135, centres[-1] + 0.075, bar + 0.135)
+    sheet.poly_contact(track_x, bar, across=True)
+    sheet.mcon(track_x, bar)
+    via(sheet, track_x, bar)
     box("nsdm", 0, row_b[0] - 0.16, PITCH, row_a[1] + 0.16)
 
     # substrate tap and VSS rail below
@@ -185,80 +189,89 @@ def draw_load_pair(sheet, top):
     return tap[0], bar
 
 
-def draw_replica_column(layout, bitcell, gated):
-    """gated is the bitcell without its qb strap, for cells 3 and 4."""
+def draw_load(sheet, top, gates, track_x):
+    """gates load gates on the track, in as few pairs of rows as fit.
+
+    Returns the lowest tap's lower edge and the lowest bar's height.
+    """
+    columns = gates // 2
+    pairs = -(-columns // LOAD_ROW)
+    for pair in range(pairs):
+        share = columns // pairs + (1 if pair < columns % pairs else 0)
+        top, bar = draw_load_pair(sheet, top, share, track_x)
+    return top, bar
+
+
+def draw_replica_column(layout, bitcell):
     sheet = Sheet(layout, "replica_column")
     box = sheet.box
-    count = 16
-    top = count * HEIGHT
+    top = ROWS * HEIGHT
+    every, normal = [[number - 1 for number in group] for group in wordline_cells()]
+    active = every + normal
 
-    # sixteen cells, mirrored in pairs so that rails and wells are shared
-    for index in range(count):
+    # cells mirrored in pairs, so that rails and wells are shared
+    for index in range(ROWS):
         if index % 2 == 0:
             trans = db.DCplxTrans(1, 0, False, 0, index * HEIGHT)
         else:
             trans = db.DCplxTrans(1, 0, True, 0, (index + 1) * HEIGHT)
-        cell = gated if index in (2, 3) else bitcell
-        sheet.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        sheet.cell.insert(db.DCellInstArray(bitcell.cell_index(), trans))
 
     def cell_y(index, y):
         return index * HEIGHT + y if index % 2 == 0 else (index + 1) * HEIGHT - y
 
-    # RWL load under the cells, then the RBL precharge
-    low, _ = draw_load_pair(sheet, 0.0)
-    low, bar = draw_load_pair(sheet, low)
+    def vdda_rail(index):
+        return (index // 2 * 2 + 1) * HEIGHT
+
+    # wordline loads under the cells, then the RBL precharge
+    low, rwl_bar = draw_load(sheet, 0.0, load_gates(len(every)), RWL_X)
+    low, rwlc_bar = draw_load(sheet, low, load_gates(len(normal)), RWLC_X)
     bottom = draw_precharge_device(sheet, low)
 
     # RBL, the bitline of every cell
     box("met2", BL_X - TRACK / 2, bottom[1] - 0.16, BL_X + TRACK / 2, top - 1.0)
     port2(sheet, "RBL", BL_X, bottom[1] - 0.1, bottom[1] + 0.4)
 
-    # RWL onto the wordlines of cells 1 to 4
-    box("met2", RWL_X - TRACK / 2, bar - 0.16, RWL_X + TRACK / 2, cell_y(3, WL_Y) + 0.16)
-    for index in range(4):
-        via(sheet, RWL_X, cell_y(index, WL_Y))
-    port2(sheet, "RWL", RWL_X, 2.0, 2.6)
+    # RWL and RWLC onto the wordlines of their cells
+    for name, x, bar, cells in (("RWL", RWL_X, rwl_bar, every), ("RWLC", RWLC_X, rwlc_bar, normal)):
+        box("met2", x - TRACK / 2, bar - 0.16, x + TRACK / 2, cell_y(cells[-1], WL_Y) + 0.16)
+        for index in cells:
+            via(sheet, x, cell_y(index, WL_Y))
+        port2(sheet, name, x, 2.0, 2.6)
 
-    # VSS: every rail, and the wordlines of the twelve idle cells
+    # VSS: every rail, and the wordlines of the idle cells
     box("met2", VSS_X - 0.15, low + 0.045, VSS_X + 0.15, top)
-    for pair in range(count // 2 + 1):
+    for pair in range(ROWS // 2 + 1):
         y = min(max(2 * pair * HEIGHT, RAIL / 2), top - RAIL / 2)
         via(sheet, VSS_X, y, 0.30)
-    for index in range(4, count):
+    for index in range(len(active), ROWS):
         via(sheet, VSS_X, cell_y(index, WL_Y), 0.30)
     port2(sheet, "VSS", VSS_X, 2.0, 2.6, 0.30)
 
     # VDDA: every n-well rail
     box("met2", VDDA_X - 0.15, HEIGHT - 0.3, VDDA_X + 0.15, top - HEIGHT + 0.3)
-    for pair in range(count // 2):
+    for pair in range(ROWS // 2):
         via(sheet, VDDA_X, (2 * pair + 1) * HEIGHT, 0.30)
     port2(sheet, "VDDA", VDDA_X, HEIGHT + 0.4, HEIGHT + 1.0, 0.30)
 
-    # cells 1 and 2 hold qb on VDDA, BLB with it
-    for index in (0, 1):
-        sheet.mcon(mirror_x(Q_C), cell_y(index, TIE_Y))
-    box("met1", mirror_x(Q_C) - 0.145, cell_y(0, TIE_Y) - 0.145,
-        mirror_x(Q_C) + 0.145, cell_y(1, TIE_Y) + 0.145)
+    # discharging cells hold qb on the VDDA rail they share, BLB with it
     pad = N_Y + PG_W / 2
-    box("met2", BLB_X - TRACK / 2, cell_y(0, pad) - 0.16, BLB_X + TRACK / 2, cell_y(1, pad) + 0.16)
-    via(sheet, BLB_X, HEIGHT)
+    for index in active:
+        tie, rail = cell_y(index, TIE_Y), vdda_rail(index)
+        sheet.mcon(mirror_x(Q_C), tie)
+        box("met1", mirror_x(Q_C) - 0.145, min(tie, rail) - 0.145,
+            mirror_x(Q_C) + 0.145, max(tie, rail) + 0.145)
+        box("met2", BLB_X - TRACK / 2, min(cell_y(index, pad), rail) - 0.16,
+            BLB_X + TRACK / 2, max(cell_y(index, pad), rail) + 0.16)
+        via(sheet, BLB_X, rail)
 
-    # cells 3 and 4 take LOW_N on the left gate and tie BLB to their own qb
-    for index in (2, 3):
-        y = cell_y(index, TIE_Y)
-        sheet.mcon(mirror_x(Q_C), y)
-        box("met1", mirror_x(Q_C) - 0.145, y - 0.145, BLB_X + 0.16, y + 0.145)
-        via(sheet, BLB_X, y)
-        box("met2", BLB_X - TRACK / 2, cell_y(index, pad), BLB_X + TRACK / 2, y)
-        metal_pad(sheet, LEFT_PAD, cell_y(index, QB_Y))
-        via(sheet, LOW_X, cell_y(index, QB_Y))
-    box("met2", LOW_X - TRACK / 2, cell_y(2, QB_Y) - 0.16, LOW_X + TRACK / 2, cell_y(3, QB_Y) + 0.16)
-    port2(sheet, "LOW_N", LOW_X, cell_y(2, QB_Y) + 0.3, cell_y(2, QB_Y) + 0.9)
-
-    # idle cells: BLB on VSS
-    box("met2", BLB_X - TRACK / 2, cell_y(4, pad) - 0.16, BLB_X + TRACK / 2, top)
-    for pair in range(3, count // 2 + 1):
-        via(sheet, BLB_X, min(2 * pair * HEIGHT, top - RAIL / 2))
+    # idle cells: BLB on the VSS rails above the last discharging cell's
+    first = cell_y(len(active), pad)
+    box("met2", BLB_X - TRACK / 2, first - 0.16, BLB_X + TRACK / 2, top)
+    for pair in range(ROWS // 2 + 1):
+        y = min(2 * pair * HEIGHT, top - RAIL / 2)
+        if y > first:
+            via(sheet, BLB_X, y)
     return sheet.cell
 
 
@@ -439,8 +452,7 @@ def draw_all(out_dir):
     layout.write(str(out / "bitcell.gds"))
 
     layout = tech.new_layout()
-    draw_replica_column(layout, draw_bitcell(layout, ports=False),
-                        draw_bitcell(layout, "bitcell_gated", ports=False, strap=False))
+    draw_replica_column(layout, draw_bitcell(layout, ports=False))
     layout.write(str(out / "replica_column.gds"))
 
     layout = tech.new_layout()

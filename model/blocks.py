@@ -219,7 +219,7 @@ class Interval:
 def intervals(blocks, rails):
     first = blocks.points[0]
     root = blocks.setting.root
-    wires = decks.hier_lines(root, "array", r"^(Cwl0|Crwl)\s")
+    wires = decks.hier_lines(root, "array", r"^(Cwl0|Crwl|Crwlc)\s")
     seb_wire = decks.hier_lines(root, "array", r"^Cseb\s")
 
     def low_level(supply):
@@ -227,7 +227,7 @@ def intervals(blocks, rails):
         return [(0.0, supply if point.low_range else 0.0)]
 
     sources = [Source("sup", "vdd", held(1), 1),
-               Source("row", "row_n", step(0, 1, WORDLINE_START)),
+               Source("wlen", "wlen_n", step(1, 0, WORDLINE_START)),
                Source("pch", "pchg_n", step(0, 1, WORDLINE_START - 0.5e-9)),
                Source("read", "read_l", held(1)),
                Source("low", "low_latch", low_level),
@@ -250,8 +250,7 @@ def intervals(blocks, rails):
                     "destroy all"]
     text = decks.fill("interval", blocks.values(
         RAIL=f"{rails[first.supply]:.6g}", SOURCES=decks.source_lines(sources, first.supply),
-        WORDLINE_WIRE="\n".join(line.replace("WL0", "wl0").replace("RWL", "rwl").replace("VSS", "0")
-                                for line in wires),
+        WORDLINE_WIRE="\n".join(line.replace("VSS", "0").lower() for line in wires),
         SEB_WIRE="\n".join(line.replace("SEB", "seb").replace("VSS", "0") for line in seb_wire),
         LOW_NODE=blocks.bitcell.left, HIGH_NODE=blocks.bitcell.right,
         ROW_CELL="\n".join(blocks.bitcell.lumped("row_cell", decks.ROWS - 1)),

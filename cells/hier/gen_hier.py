@@ -64,17 +64,18 @@ def array():
 * explicit parts. The combined kit library has no n-well to substrate diode,
 * so the substrate to deep n-well junction model stands in for the wells.
 
-.subckt array {wordlines} RWL DWL {data} {outputs} PCHG_N OPEN OPEN_N WDRV SE SEB LOW_N RBL VDDA VDD VSS
+.subckt array {wordlines} RWL RWLC DWL {data} {outputs} PCHG_N OPEN OPEN_N WDRV SE SEB RBL VDDA VDD VSS
 
 * columns
 {columns}
 
 * replica
-Xreplica RBL RWL LOW_N PCHG_N VDDA VDD VSS replica_column
+Xreplica RBL RWL RWLC PCHG_N VDDA VDD VSS replica_column
 
 * wordline wires
 {wires}
 Crwl RWL VSS {WORDLINE_FF}f
+Crwlc RWLC VSS {WORDLINE_FF}f
 Cdwl DWL VSS {WORDLINE_FF}f
 
 * control lines across the columns
