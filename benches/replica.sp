@@ -62,7 +62,8 @@ XLAP LOW_N low_latch VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.5
 * Wordline rows, copies of the row decoder's
 * ----------------------------------------------------------------------------
 * WLEN_N starts all three. RWLC takes the latched range as the decoder does,
-* so it rises with RWL in the normal range only.
+* so it rises with RWL in the normal range only. Both replica rows carry a
+* quarter of a data row's load on a quarter of its driver.
 XRDIP  read_n  READ_L  VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XRDIN  read_n  READ_L  0       0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XRLIP  low     LOW_N   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -75,10 +76,10 @@ XRRP3  rr_n3   WLEN_N  rr_p2   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 
 XRRN1  rr_n3   read_n  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 XRRN2  rr_n3   0       0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 XRRN3  rr_n3   WLEN_N  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XRRBP  rr_b    rr_n3   VDD     VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-XRRBN  rr_b    rr_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XRRDP  RWL     rr_b    VDD     VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
-XRRDN  RWL     rr_b    0       0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRRBP  rr_b    rr_n3   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XRRBN  rr_b    rr_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XRRDP  RWL     rr_b    VDD     VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08  ps=3.08
+XRRDN  RWL     rr_b    0       0   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * RWLC
 XRCP1  rc_p1   read_n  VDD     VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -87,10 +88,10 @@ XRCP3  rc_n3   WLEN_N  rc_p2   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 
 XRCN1  rc_n3   read_n  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 XRCN2  rc_n3   low     0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 XRCN3  rc_n3   WLEN_N  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XRCBP  rc_b    rc_n3   VDD     VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-XRCBN  rc_b    rc_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XRCDP  RWLC    rc_b    VDD     VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
-XRCDN  RWLC    rc_b    0       0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRCBP  rc_b    rc_n3   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XRCBN  rc_b    rc_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XRCDP  RWLC    rc_b    VDD     VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08  ps=3.08
+XRCDN  RWLC    rc_b    0       0   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * data row, both predecode lines selected
 XRWP1  rw_p1   0       VDD     VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -105,8 +106,8 @@ XRWDP  WL      rw_b    VDD     VDD sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45 
 XRWDN  WL      rw_b    0       0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * wordline wires across the row
-Crwl  RWL  0 13f
-Crwlc RWLC 0 13f
+Crwl  RWL  0 3.25f
+Crwlc RWLC 0 3.25f
 Cwl   WL   0 13f
 
 * ----------------------------------------------------------------------------

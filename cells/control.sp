@@ -61,7 +61,7 @@ XWFP wm OPEN   write_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * low range
 XLTN lm OPEN   LOW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XLTP lm OPEN_N LOW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-XLAN LOW_N lm VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ drives the gates of replica cells 3 and 4
+XLAN LOW_N lm VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ drives the decoder's RWLC range input
 XLAP LOW_N lm VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ same
 XLBN low_l LOW_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XLBP low_l LOW_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ balanced
@@ -117,7 +117,7 @@ XT4N1 go t1 t4s VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58
 XT4N2 t4s t3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
 
 * ----------------------------------------------------------------------------
-* WLEN_N = nand(clkb, done_n, go), into 18 decoder gates
+* WLEN_N = nand(clkb, done_n, go), into 19 decoder gates
 * ----------------------------------------------------------------------------
 XENP1 WLEN_N clkb   VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ rise ends the wordline
 XENP2 WLEN_N done_n VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ SE path, ends a read

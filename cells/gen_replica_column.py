@@ -19,7 +19,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 ROWS = 16               # cells on RBL, as on a data bitline
 EVERY_READ = 2          # cells on RWL, the discharge in the low range
 NORMAL_ONLY = 2         # cells on RWLC, added in the normal range
-WORDLINE_GATES = 32     # pass gates on a data wordline
+WORDLINE_GATES = 8      # a quarter of a data wordline's 32 pass gates, on a quarter-size driver
 
 # device sizes of the bitcell, and of a data bitline's precharge
 PULL_DOWN = 1.26
@@ -101,8 +101,9 @@ def main():
         f"* opens {len(every)} of them in every read and RWLC another {len(normal)} in "
         "normal-range reads",
         "* only, so no cell ever drives RBL from the rail. The idle cells give RBL",
-        "* the junctions of a data bitline. Load gates bring RWL and RWLC to the",
-        f"* {WORDLINE_GATES} pass gates of a data wordline.",
+        "* the junctions of a data bitline. Load gates bring RWL and RWLC to",
+        f"* {WORDLINE_GATES} gates, a quarter of a data wordline, since the decoder drives each",
+        "* from a row scaled to a quarter, so both rise with a data wordline.",
         "",
         ".subckt replica_column RBL RWL RWLC PCHG_N VDDA VDD VSS",
     ]

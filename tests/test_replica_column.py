@@ -30,7 +30,7 @@ def netlist():
 
 def test_every_wordline_meets_a_data_rows_gates(netlist):
     for wordline in ("RWL", "RWLC"):
-        assert sum(1 for device in netlist if device[2] == wordline) == 32
+        assert sum(1 for device in netlist if device[2] == wordline) == 8
 
 
 def test_counts_are_two_low_and_four_normal(netlist):
@@ -55,9 +55,9 @@ def test_range_latch_stays_out_of_the_column(netlist):
 
 
 def test_load_gates_follow_the_cell_count():
-    assert generator.load_gates(2) == 28
-    assert generator.load_gates(3) == 26
-    assert generator.load_gates(0) == 32
+    assert generator.load_gates(2) == 4
+    assert generator.load_gates(3) == 2
+    assert generator.load_gates(0) == 8
 
 
 def test_devices_reads_a_garbled_line_as_nothing():

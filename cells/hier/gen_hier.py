@@ -74,9 +74,9 @@ Xreplica RBL RWL RWLC PCHG_N VDDA VDD VSS replica_column
 
 * wordline wires
 {wires}
-Crwl RWL VSS {WORDLINE_FF}f
-Crwlc RWLC VSS {WORDLINE_FF}f
-Cdwl DWL VSS {WORDLINE_FF}f
+Crwl RWL VSS {WORDLINE_FF / 4:g}f
+Crwlc RWLC VSS {WORDLINE_FF / 4:g}f
+Cdwl DWL VSS {WORDLINE_FF / 2:g}f
 
 * control lines across the columns
 * RBL, SE and PCHG_N get no estimate here, because the drawn replica column,

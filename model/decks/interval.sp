@@ -34,10 +34,10 @@ XRRP3  rr_n3   wlen_n  rr_p2   vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 
 XRRN1  rr_n3   read_n  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 XRRN2  rr_n3   0       0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 XRRN3  rr_n3   wlen_n  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XRRBP  rr_b    rr_n3   vdd     vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-XRRBN  rr_b    rr_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XRRDP  rwl     rr_b    vdd     vdd sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
-XRRDN  rwl     rr_b    0       0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRRBP  rr_b    rr_n3   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XRRBN  rr_b    rr_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XRRDP  rwl     rr_b    vdd     vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08  ps=3.08
+XRRDN  rwl     rr_b    0       0   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * rwlc
 XRCP1  rc_p1   read_n  vdd     vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -46,10 +46,10 @@ XRCP3  rc_n3   wlen_n  rc_p2   vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 
 XRCN1  rc_n3   read_n  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 XRCN2  rc_n3   low     0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 XRCN3  rc_n3   wlen_n  0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XRCBP  rc_b    rc_n3   vdd     vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-XRCBN  rc_b    rc_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XRCDP  rwlc    rc_b    vdd     vdd sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
-XRCDN  rwlc    rc_b    0       0   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XRCBP  rc_b    rc_n3   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XRCBN  rc_b    rc_n3   0       0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XRCDP  rwlc    rc_b    vdd     vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08  ps=3.08
+XRCDN  rwlc    rc_b    0       0   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * wl0, both predecode lines selected
 XRWP1  rw_p1   0       vdd     vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
