@@ -184,6 +184,22 @@ def lift_while_selected(waves, kind, pick):
 # Benches
 # ----------------------------------------------------------------------------
 
+def sense_enable(waves, index):
+    """First rise of SE through half supply in the read of cycle index."""
+    start, stop = waves.span(index)
+    fire = crossings(waves.time, waves["se"], waves.level, True, start, stop)
+    if fire.size == 0:
+        raise MeasureError(f"se never rises in the read of cycle {index}")
+    return float(fire[0])
+
+
+def bitline_split_at_se(waves):
+    """Largest split of column 0 at SE over the reads, of either sign."""
+    split = waves["bl0"] - waves["blb0"]
+    return max(abs(value_at(waves.time, split, sense_enable(waves, index)))
+               for index, _ in waves.of_kind("read"))
+
+
 def read_energy_pj(waves, name):
     """Charge of the current trace name over each read cycle, times the
     supply, averaged over the reads, in pJ."""
@@ -195,13 +211,14 @@ def read_energy_pj(waves, name):
 
 
 def march(vectors, cycles=pattern.SCHEDULES["march"]):
-    names = ["vdd", "vdda", "ivdd"] + bit_names("q") + row_names()
+    names = ["vdd", "vdda", "ivdd", "se", "bl0", "blb0"] + bit_names("q") + row_names()
     waves = Waveforms(vectors, cycles, names)
     errors, accesses = read_results(waves)
     if not accesses:
         raise MeasureError(f"no read gave an access time ({errors} bit errors)")
 
     rail = window(waves.time, waves.edges[0], waves.time[-1], waves["vdda"])[1]
+    split = bitline_split_at_se(waves)
 
     return {
         "errors": errors,
@@ -210,6 +227,8 @@ def march(vectors, cycles=pattern.SCHEDULES["march"]):
         "lift_min_v": lift_while_selected(waves, "read", np.min),
         "write_lift_max_v": lift_while_selected(waves, "write", np.max),
         "read_energy_pj": read_energy_pj(waves, "ivdd"),
+        "split_at_se_mv": split * 1e3,
+        "split_at_se_fraction": split / waves.supply,
     }
 
 
@@ -224,14 +243,11 @@ def split(vectors, cycles=pattern.SCHEDULES["split"]):
     errors, _ = read_results(waves)
     bitline, sense = [], []
     for index, cycle in waves.of_kind("read"):
-        start, stop = waves.span(index)
-        fire = crossings(waves.time, waves["se"], waves.level, True, start, stop)
-        if fire.size == 0:
-            raise MeasureError(f"se never rises in the read of cycle {index}")
+        fire = sense_enable(waves, index)
         for bit in range(pattern.BITS):
             sign = 1.0 if cycle.expect >> bit & 1 else -1.0
-            bitline.append(sign * value_at(waves.time, waves[f"bl{bit}"] - waves[f"blb{bit}"], fire[0]))
-            sense.append(sign * value_at(waves.time, waves[f"sap{bit}"] - waves[f"san{bit}"], fire[0]))
+            bitline.append(sign * value_at(waves.time, waves[f"bl{bit}"] - waves[f"blb{bit}"], fire))
+            sense.append(sign * value_at(waves.time, waves[f"sap{bit}"] - waves[f"san{bit}"], fire))
     if not bitline:
         raise MeasureError("the schedule has no read")
     return {"split_mv": min(bitline) * 1e3, "sense_split_mv": min(sense) * 1e3, "errors": errors}

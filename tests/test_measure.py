@@ -89,12 +89,13 @@ def constant(value):
 def march_vectors(delay=lambda read, bit: 2 * NS, read_lift=lambda read: 0.2,
                   write_lift=lambda write: 0.005, read_charge=lambda read: 2e-12,
                   stuck=None, initial=0, outside_lift=0.0, drop_last_edge=False,
-                  wordlines=True):
+                  wordlines=True, split=lambda read: 0.4, sense_enable=True):
     clk, edges, end = clock(MARCH, drop_last_edge)
     q = [Signal(VSUP * (initial >> bit & 1)) for bit in range(16)]
     wl = [Signal() for _ in range(16)]
     vdda = Signal(VDD)
     ivdd = Signal()
+    se, bl0, blb0 = Signal(), Signal(VSUP), Signal(VSUP)
 
     # A high rail before the first edge, which rail_max_v must ignore
     vdda.pulse(0.5 * NS, 1.0 * NS, VDD + 0.6)
@@ -107,6 +108,11 @@ def march_vectors(delay=lambda read, bit: 2 * NS, read_lift=lambda read: 0.2,
         if cycle.kind == "read":
             vdda.pulse(edge + 0.3 * NS, edge + 3.5 * NS, VDD + read_lift(read))
             ivdd.pulse(edge + 1 * NS, edge + 3 * NS, read_charge(read) / (2 * NS))
+            falling = bl0 if cycle.expect & 1 else blb0
+            falling.ramp(edge + 1.0 * NS, VSUP - 2 * split(read), width=1.0 * NS)
+            falling.ramp(edge + 4.0 * NS, VSUP)
+            if sense_enable:
+                se.pulse(edge + 1.0 * NS, edge + 3.2 * NS, VSUP)
             for bit in range(16):
                 target = VSUP * (cycle.expect >> bit & 1)
                 if bit != stuck and q[bit].level != target:
@@ -119,7 +125,8 @@ def march_vectors(delay=lambda read, bit: 2 * NS, read_lift=lambda read: 0.2,
             ivdd.pulse(edge + 1 * NS, edge + 3 * NS, 10e-3)
             write += 1
 
-    signals = {"clk": clk, "vsup": constant(VSUP), "vdd": constant(VDD), "vdda": vdda, "ivdd": ivdd}
+    signals = {"clk": clk, "vsup": constant(VSUP), "vdd": constant(VDD), "vdda": vdda, "ivdd": ivdd,
+               "se": se, "bl0": bl0, "blb0": blb0}
     signals.update({f"q{bit}": q[bit] for bit in range(16)})
     signals.update({f"wl{row}": wl[row] for row in range(16)})
     return sampled(signals, end)
@@ -227,6 +234,25 @@ def test_march_read_energy_is_a_mean():
     assert figures["read_energy_pj"] == pytest.approx(VSUP * np.mean(charges) * 1e12, rel=1e-9)
 
 
+def test_march_split_at_se():
+    # The bitline falls through SE at half its ramp, so the split there is half the fall.
+    figures = measure.march(march_vectors())
+    assert figures["split_at_se_mv"] == pytest.approx(400.0, abs=1e-6)
+    assert figures["split_at_se_fraction"] == pytest.approx(0.4 / VSUP, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_march_split_at_se_worst_read(order):
+    worst = worst_at(order, len(READS))
+    vectors = march_vectors(split=lambda read: 0.65 if read == worst else 0.3)
+    assert measure.march(vectors)["split_at_se_mv"] == pytest.approx(650.0, abs=1e-6)
+
+
+def test_march_read_without_sense_enable_fails():
+    with pytest.raises(measure.MeasureError, match="se never rises"):
+        measure.march(march_vectors(sense_enable=False))
+
+
 def test_march_supply_from_vdd_without_vsup():
     vectors = march_vectors()
     del vectors["vsup"]
@@ -252,7 +278,7 @@ def test_march_without_wordline_fails():
         measure.march(march_vectors(wordlines=False))
 
 
-@pytest.mark.parametrize("name", ["q7", "wl15", "vdda", "ivdd", "clk", "time"])
+@pytest.mark.parametrize("name", ["q7", "wl15", "vdda", "ivdd", "se", "bl0", "blb0", "clk", "time"])
 def test_march_missing_vector_fails(name):
     vectors = march_vectors()
     del vectors[name]
@@ -787,7 +813,8 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == ["errors", "access_ns", "rail_max_v", "lift_min_v",
-                             "write_lift_max_v", "read_energy_pj"]
+                             "write_lift_max_v", "read_energy_pj", "split_at_se_mv",
+                             "split_at_se_fraction"]
     assert figures["errors"] == "0"
     assert float(figures["access_ns"]) == pytest.approx(2.0, rel=1e-5)
     assert float(figures["read_energy_pj"]) == pytest.approx(3.6, rel=1e-5)
