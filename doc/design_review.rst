@@ -9,7 +9,10 @@ The architecture was read against the specification by reviewers who had no part
 and each finding below was worked through a concrete case before the architecture was
 fixed. Cases 14 to 18 came from a second reading of it, cases 19 to 23 from the review
 of the first whole macro, with a short whole-macro probe at four crossings, and cases 24 to
-30 from the review of the drawn core, the model and the logic. The table gives the failing case, its
+30 from the review of the drawn core, the model and the logic, cases 31 to 37 from the review
+of the faster CI and the energy work, and cases 38 to 40 from a review of the retimed read,
+which worked them through a block bench of the control block, decoder, replica column,
+se_driver and one data column at seven corners. The table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -249,6 +252,95 @@ severity, the fix or the reason for none, and the test or run that covers it.
        5 ns clock-low time after a write, so a read after a write never starts. The datasheet
        gives both limits beside the model's vmin, with the failure.
      - march probes outside CI, datasheet section 7 (design notes, section 21)
+   * - 31
+     - At the stated 2.4 ns setup of CEN and WEN the sequencer model's BOOST (3.476 ns after
+       an input change) missed its control latch, and BOOST_ACT had no READ term, so each
+       read's boost landed in the next cycle: a write ran with the rail lifted by 0.198 V and an
+       idle cycle by 0.221 V at fs, 1.40 V, low range, and the reads after them ran without
+       lift. No bit failed, and the setup bench counted bits only.
+     - high
+     - BOOST_ACT takes the latched READ. The setup bench measures the rail in writes, at rest
+       and in reads, and runs in CI. The low-range setup of RST_N, CEN and WEN is stated as
+       4.5 ns, from the path into the control latches with BOOST included (bench passes from
+       3.95 ns at ss and 3.80 ns at fs).
+     - setup_low_errors, setup_low_write_lift, setup_low_rest_lift, setup_low_read_lift at
+       4.5 ns, ss and fs; boost_interlock_write and boost_interlock_rest at 2.4 ns, fs (design
+       notes, section 23, with the failing run before the fix)
+   * - 32
+     - The read energy left out the sequencer, which is co-simulated and draws nothing from
+       VDD. Its routed netlist draws 0.13 to 0.23 pJ a cycle, so the 6 pJ row printed as met
+       while the macro was over it.
+     - high
+     - The routed netlist is typed out as the kit's cells (flow/sequencer_netlist.py, checked
+       against the flow's output in CI) and runs beside the co-simulation in the march and the
+       energy bench, on the macro's VDD. The energy split has a sequencer line. With it the
+       read energy is over 6 pJ, and read_energy stays open in signoff/pending.
+     - read_energy, read_energy_margin (open); sequencer-cells-check in make check (design
+       notes, section 25)
+   * - 33
+     - Replica cells 3 and 4 held q at VDDA in the low range with their pass gates on RWL, so
+       they pulled RBL up against cells 1 and 2 (RBL floor 0.10 to 0.17 V) and drew 69 to
+       118 uA from the boosted rail during every read.
+     - medium
+     - The count cells keep q low in both ranges and sit on RWLC, a decoder row driven only
+       in normal-range reads.
+     - replica bench figures rbl_floor_mv and replica_rail_ua; lift_min (design notes,
+       section 24)
+   * - 34
+     - The read senses at full swing: SE fires 0.42 to 0.69 ns after the data bitline reaches
+       50 mV, when the split has reached 1.43 to 1.46 V, so the model-agreement row compares
+       two saturated splits and the precharge energy and access time pay for swing that the
+       sense amplifier does not need.
+     - medium
+     - The march prints the largest split at SE, and rows hold it to half the supply in both
+       ranges. Three attempts with more replica cells and a faster SE chain, and two earlier
+       wordline ends, did not bring it under half the supply; the rows stay open with their
+       figures. The model's agreement on an unsaturated figure belongs to the model work.
+     - partial_swing_low, partial_swing_normal (open); design notes, sections 25 and 26
+   * - 35
+     - The model takes the sense-node split without mismatch (423.0 mV at ss) while the split
+       bench gives 331.0 to 349.2 mV, so the printed bit-fail figures are optimistic.
+     - medium
+     - Not changed here. The model's sense-node split will come from its own mismatch runs.
+     - open, model bench
+   * - 36
+     - The sense-amplifier bench drives SE with a 100 ps edge into one amplifier, against
+       about 0.41 ns into 16 amplifiers in the macro, so the resolve rows are optimistic.
+     - medium
+     - Not changed here. The bench will take SE from the se_driver with its full load.
+     - open, resolve_low and resolve_normal
+   * - 37
+     - The model and the replica and sense-amplifier benches take the boosted rail from a run
+       without a read (0.203 V of lift at ss), against 0.185 V during a read in the march.
+     - low
+     - Not changed here. The rail will come from a run that reads.
+     - open, model bench
+   * - 38
+     - An RBL detector in the control block that ends WLEN_N for the data rows still ends the
+       wordline after SE at every corner (block bench of one read: 743 ps after SE at ss,
+       1.40 V, low range, 228 ps at tt, 1.80 V), because WLEN_N drives 17 rows through one
+       pull-up and the decoder adds three stages, so neither the split at SE nor the swing
+       changes.
+     - high
+     - The detector and the separate replica enable were not adopted. Wordlines end at SE
+       through done, as before, and the partial-swing rows stay open.
+     - design notes, section 25; partial_swing_low, partial_swing_normal
+   * - 39
+     - With two replica cells in the low range the detector trips 363 ps after the wordline
+       at ss, 1.40 V, already past the 258 ps at which the bitline reaches half the supply, so
+       no wordline end from RBL can meet the sense-enable budget, and the budget left out the
+       delay and spread of the path that ends the wordline.
+     - medium
+     - The budget states that the window cannot be met with this cell and bitline, and names
+       the lever left (a slower bitline).
+     - doc/architecture.md, section 3; design notes, section 26
+   * - 40
+     - RWL rose 60 ps after the data wordline at ss and fs and 36 ps before it at sf, 125 C,
+       because RWL had a minimum NAND3 enable against the NAND4 of 17 rows.
+     - low
+     - No separate replica enable was kept, so RWL, RWLC and the data rows rise from one
+       WLEN_N through identical rows of 32 gates each.
+     - replica bench; march
 
 2. Found sound
 ==============

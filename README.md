@@ -105,6 +105,9 @@ of the CPU of `make check`.
 Other targets: `make split` and `make march CORNER=ss` run one bench at one corner, `make
 model CORNER=ss` runs the bit-fail model at one corner, `make sequencer` runs the sequencer's
 testbench and reset test, `make flow` its OpenROAD flow (about a minute on two threads),
+`make sequencer-cells` types the routed sequencer out as the kit's cells from the flow's
+netlist, and `make sequencer-cells-check` (part of `make check`) reruns the flow and fails
+if cells/hier/sequencer_cells.sp differs from what it gives,
 `make test` the unit tests, `make generated` rewrites the generated netlists and stimulus,
 `make layout` draws the replica column, sense-enable driver, sense amplifier and precharge into
 build/layout. Two targets run outside CI: `make crossings` runs every block bench at the
@@ -120,17 +123,19 @@ characterise` the clock, setup and energy searches of the datasheet
 | rtl/ | sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, their stimulus, the measurement code and the sequencer's testbenches |
 | model/ | bit-fail model and its block decks |
-| flow/ | OpenROAD configuration, SDC and run script of the sequencer |
+| flow/ | OpenROAD configuration, SDC and run script of the sequencer, and the script that types its routed netlist out as kit cells |
 | layout/ | the drawn core, one KLayout script a block group |
 | signoff/ | configuration of the macro and of each drawn block, the copied limits, pending items |
 | crossings/ | configuration and runner of the crossing corners, outside CI |
 | characterise/ | clock, setup and energy searches for the datasheet and the CPU accounting of a command, outside CI |
 | tests/ | unit tests, their inputs in cases/, planted faults in faults/ |
-| doc/ | datasheet, design review, design notes, crossing and characterisation records, plots |
+| doc/ | datasheet, read-path architecture, design review, design notes, crossing and characterisation records, plots |
 
-cells/row_decoder.sp, cells/hier/column.sp, cells/hier/array.sp and the benches' .inc files are
-typed out by the scripts beside them (cells/gen_row_decoder.py, cells/hier/gen_hier.py,
-benches/pattern.py). CI checks that they equal what the scripts write. doc/crossings_record.md
+cells/row_decoder.sp, cells/replica_column.sp, cells/hier/column.sp, cells/hier/array.sp and
+the benches' .inc files are typed out by the scripts beside them (cells/gen_row_decoder.py,
+cells/gen_replica_column.py, cells/hier/gen_hier.py, benches/pattern.py), and
+cells/hier/sequencer_cells.sp by flow/sequencer_netlist.py from the flow's routed netlist. CI
+checks that they equal what the scripts write. doc/crossings_record.md
 and doc/characterisation_record.md are written by crossings/report.py and
 characterise/report.py.
 

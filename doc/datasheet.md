@@ -24,8 +24,8 @@ simulations that it makes at each corner.
 
 
 The macro pins are listed below. Every input but RANGE must be stable from its setup time
-before the rising clock edge until 0.3 ns after it. The setup time is 0.6 ns for A and D and
-2.4 ns for RST_N, CEN and WEN (section 5.2).
+before the rising clock edge until 0.3 ns after it. The setup time is 0.6 ns for A and D, and
+for RST_N, CEN and WEN 2.4 ns in the normal range and 4.5 ns in the low range (section 5.2).
 
 | Pin     | Direction | Function |
 |---------|-----------|----------|
@@ -54,8 +54,8 @@ access at the edge that samples a changed RANGE would run in the old range. RANG
 The sequencer decodes CEN and WEN into the levels READ and WRITE before the edge. While CLK
 is low and WL_OFF is high, the address, data and mode latches are transparent. The rising
 edge closes them, turns the precharge off and raises WLEN. The addressed wordline and the
-replica wordline RWL rise together. Four replica cells discharge RBL, which fires the
-sense-enable chain. SE isolates the bitlines from the sense amplifiers, fires them and ends
+replica wordlines RWL and RWLC rise together. Four replica cells discharge RBL, two on RWL and
+two on RWLC, which fires the sense-enable chain. SE isolates the bitlines from the sense amplifiers, fires them and ends
 WLEN. The output latch listens to the sense-amplifier nodes only while SE is high, so Q
 changes only on a read and holds through writes and precharge.
 
@@ -71,10 +71,12 @@ The sequencer gives BOOST as an enable level, set up before the edge from READ a
 sampled RANGE. The control block latches it and starts the boost pulse BOOST_ACT from the
 buffered clock. The boost block turns the header off, then drives the bottom plate of the
 lift capacitor from VSS to VDD, which lifts VDDA. BOOST_GO, sensed from the plate, releases
-the wordline. Two replica cells discharge RBL in this range, which moves SE later for the
-lower cell current. BOOST_ACT ends once the read is done and every wordline is down, the
+the wordline. RWLC stays low in this range, so only the two replica cells on RWL discharge
+RBL, which moves SE later for the lower cell current. Every replica cell holds its storage
+node low, so none of them pulls RBL up, and RBL reaches ground in every read. BOOST_ACT ends once the read is done and every wordline is down, the
 plate falls at once, and the header turns on after a fixed delay. The lift therefore lasts
-for the read alone, whatever the clock-high time.
+for the read alone, whatever the clock-high time. BOOST_ACT also requires the latched READ,
+so a BOOST level that missed its latch cannot lift the rail in a write or an idle cycle.
 
 ### 3.4 Write
 
@@ -201,7 +203,8 @@ timing is listed below.
 | Parameter | Pins | Minimum | Unit |
 |-----------|------|---------|------|
 | Setup time before the rising edge | A[3:0], D[15:0] | 0.6 | ns |
-| Setup time before the rising edge | RST_N, CEN, WEN | 2.4 | ns |
+| Setup time before the rising edge, normal range | RST_N, CEN, WEN | 2.4 | ns |
+| Setup time before the rising edge, low range | RST_N, CEN, WEN | 4.5 | ns |
 | Hold time after the rising edge | RST_N, CEN, WEN, A[3:0], D[15:0] | 0.3 | ns |
 | Setup of RANGE | RANGE | one clock cycle, before an idle edge (section 2) | |
 
@@ -231,7 +234,19 @@ RST_N, CEN and WEN reach the control latches through the sequencer model, whose 
 WRITE bridges carry the shortest routed delays of its flow at ff (246 ps rising and 175 ps
 falling) so that hold races show. At ss_n40C_1v40 the longest routed delay from these pins to
 READ and WRITE is 1.977 ns (WRITE rising, flow bench of the same CI run as section 4), so
-these pins need up to 1.73 ns more setup than the bench shows, and 2.4 ns is stated. RANGE
+these pins need up to 1.73 ns more setup than the bench shows, and 2.4 ns is stated for the
+normal range.
+
+In the low range the same pins also reach the control block's BOOST latch. The sequencer
+model delays BOOST by 3.476 ns after any input change, and the longest routed path from them
+to BOOST is 2.249 ns at ss_n40C_1v40 (CEN rising, `python3 flow/run.py`). A BOOST that misses
+its latch cannot lift a write or an idle cycle, because BOOST_ACT also needs the latched READ,
+but the read then runs without lift. The setup bench therefore passes only with 0 bit errors,
+at least 0.15 V of lift in every read and no more than 20 mV of lift in any write or idle
+cycle. A bisection at 1.40 V passed from 3.95 ns at ss and 3.80 ns at fs, and failed at 3.90
+and 3.75 ns with the reads after a write or an idle cycle unboosted (design notes, section
+23), so 4.5 ns is stated. The rows setup_low_errors, setup_low_write_lift, setup_low_rest_lift
+and setup_low_read_lift hold ss and fs at 4.5 ns. RANGE
 reaches only the sequencer register, whose setup to the idle edge is met with 0.457 ns of
 slack at the slow corner of the flow (section 10).
 
@@ -306,11 +321,15 @@ lifted rail gave to the cells and the replica cells. The other blocks draw rough
 proportion to the square of the supply. The total differs from the march figure (section 4),
 which averages over the reads of the march, where fewer Q bits change in the unique-word pass.
 
-The sequencer is a digital model and draws nothing from VDD in the benches. Its energy is
-therefore not in any figure of this section or of section 4, and neither is the charge that
-its output bridges put into the inputs of the control block. OpenSTA on the routed sequencer
-gives 28.0 uW at tt_025C_1v80 and 100 MHz with every input toggling once in ten cycles, or
-about 0.28 pJ a cycle (flow bench, section 10).
+The co-simulated sequencer draws nothing from VDD, so the march and the energy bench run a
+copy of its routed netlist on the kit's standard cells beside it (cells/hier/sequencer_cells.sp,
+typed out from the flow's final netlist by flow/sequencer_netlist.py). The copy takes the same
+pins, runs from the macro's VDD and drives copies of the control block's latch inputs. Its
+charge is in every read-energy figure of this section and of section 4, and the energy bench
+gives it a line of its own. The kit's cells carry no junction areas and the routed wires are
+left out, so the sequencer's share is low. OpenSTA on the routed sequencer gives 28.0 uW at
+tt_025C_1v80 and 100 MHz with every input toggling once in ten cycles, or about 0.28 pJ a
+cycle (flow bench, section 10).
 
 ![Read energy by block](plots/read_energy_split.png)
 
@@ -438,14 +457,14 @@ The leaf blocks and their main sizes are listed below (W/L in um). The replica c
 | Block | Contents |
 |-------|----------|
 | bitcell | 6T, PD 1.26/0.15, PG 0.64/0.15, PU 0.42/0.15, rail and n-well on VDDA |
-| replica_column | 16 drawn 6T cells on RBL, 4 of them on RWL; cells 3 and 4 take LOW_N on their gates and stop discharging in the low range; RWL load gates, RBL precharge |
+| replica_column | 16 drawn 6T cells on RBL, each with its storage node low when it reads; cells 1 and 2 on RWL, cells 3 and 4 on RWLC; load gates bring RWL and RWLC to 32 gates each; RBL precharge (typed out by cells/gen_replica_column.py) |
 | se_driver | skewed RBL detector, NAND with READ, SE driver 6/3 into about 90 fF, SEB driver 2/4 |
 | sense_amp | PMOS isolation 0.5/0.15, NMOS pair 2 x 1.0/0.3 interdigitated, PMOS pair 2 x 0.5/0.3, tail 2 x 0.42/0.15 |
 | precharge | two 3.5/0.15 pull-ups and a 0.84/0.15 equaliser |
 | write_driver | data latch, two stacks of 2.0/0.15 pull-downs |
-| row_decoder | address latches, 2-to-4 NAND predecoders, NOR3 with WLEN_N, two-stage drivers, RWL, dummy row with 32 load gates, WL_OFF |
+| row_decoder | address latches, 2-to-4 NAND predecoders, NOR3 with WLEN_N, two-stage drivers, RWL, RWLC blocked by the latched range, dummy row with 32 load gates, WL_OFF |
 | output_latch | SEB-gated NOR inputs (pfets 0.5/0.15), NOR set-reset latch, Q driver 2.0/1.0 |
-| control | clock buffer, OPEN, mode latches, done latch, WLEN_N gating, write drive, precharge, BOOST_ACT |
+| control | clock buffer, OPEN, mode latches, done latch, WLEN_N gating, write drive, precharge, BOOST_ACT gated by the latched READ |
 | boost | header 4 x 6/0.15 with its gate driver on VDDA, clamp 1.0/0.15, 4 lift and 11 rail MIM units of 10 x 10 um, plate driver 5 x 10/0.15 |
 | sequencer | SystemVerilog, co-simulated; bridges at VDD/2 with the routed delays of its flow (section 10) |
 
@@ -522,14 +541,15 @@ edge, feed VDD through 1 ohm and load each Q with 10 fF. The clock runs at 100 M
 
 | Bench | What it does | Figures |
 |-------|--------------|---------|
-| march | writes 16 different words and reads them back, then the checkerboard (read 0 to 15) and its inverse (read 15 to 0) | errors, access_ns, rail_max_v, lift_min_v, write_lift_max_v, read_energy_pj |
+| march | writes 16 different words and reads them back, then the checkerboard (read 0 to 15) and its inverse (read 15 to 0); a transistor copy of the routed sequencer runs on the macro's supply | errors, access_ns, rail_max_v, lift_min_v, write_lift_max_v, read_energy_pj, split_at_se_mv, split_at_se_fraction |
 | split | whole macro with mismatch on every device, writes 0x5555 to one row and reads it | split_mv (signed by the expected bit), sense_split_mv, errors |
 | hold | a read with 500 ns of clock high, then a write of the complement elsewhere with 500 ns of clock high | rest_lift_v, q_hold_errors |
 | holdtime | write, read and write right after read with every input changing tin after the edge | errors |
 | range_change | RANGE changed at idle edges in both directions at 1.60 V, reads at the next edges | errors, rail_max_v |
 | misuse | RANGE = 1 at 1.98 V, outside the operating conditions, gating nothing | errors, rail_max_v |
 | cycles | a few cycles of write, read and write after read, both values | errors, bitline_max_v, pchg_to_wl_ps |
-| setup | write, read, write after read and read after write on words 3 and 12, every input but RANGE changing tsu before the edge | errors |
+| setup | writes and idle cycles right after reads, and reads right after writes and idle cycles, on words 3 and 12, every input but RANGE changing tsu before the edge | errors, write_lift_max_v, rest_lift_v, lift_min_v |
+| long_high | a write and an idle cycle with 1 us of clock high, then reads | errors, se_rest_max_v, rbl_rest_min_v, q_rest_changes |
 | period | the same accesses with the clock period and clock-high time set per run | errors, access_ns, wordline_margin_ns, write_lift_max_v |
 | energy | alternate reads of words 3 and 12, each block fed through its own 0 V source | read_energy_pj and one figure per block |
 | bitcell_read, bitcell_write | one cell on its bitlines, 50 mismatch samples | read_current_ua, rnm_mv, write_margin_mv |
@@ -583,9 +603,9 @@ The verification leaves out the items below.
   the output latches. These are schematics with estimated wire loads, and no layout of the
   whole macro exists, so coupling between wordlines and bitlines and the resistance of the
   rails and wells are estimates.
-- The sequencer's energy in the benches, and its timing beyond one fixed routed delay for
-  each of READ, WRITE, LOW and BOOST. The setup of RST_N, CEN and WEN is the bench's figure
-  plus the flow's excess delay at ss (section 5.2), not a simulation of its own.
+- The sequencer's timing beyond one fixed routed delay for each of READ, WRITE, LOW and
+  BOOST. Its energy comes from its routed netlist on the kit's cells, whose junction areas
+  and routed wires are left out, so it is low.
 - Failure mechanisms outside the bit-fail model: write failure, retention and leakage,
   timing failures of the decoder and control, and the sense amplifier's resolve time.
 - Supply droop beyond the 1 ohm feed of the benches. No package, bond wire or power grid is

@@ -475,3 +475,114 @@ core, built the sequencer, ran the march at its five points at tt in 583 s of wa
 open in signoff/pending), so it exits with status 2. With HOME unset, Magic crashed while
 extracting the se_driver (exit -11), so a user's shell must set HOME, as every login shell
 does.
+
+## 23. Boost on writes and idle cycles at the stated setup
+
+The control block latched the sequencer's BOOST level while the clock was low and started
+BOOST_ACT from the buffered clock and the latched level alone. The sequencer model delays
+BOOST by 3.476 ns after any input change, so with CEN and WEN 2.4 ns before the edge, the
+setup then stated, BOOST missed its latch and each read's boost landed in the cycle after
+it. The setup bench now measures the rail (write_lift_max_v, rest_lift_v over every idle
+cycle and the clock-high of each write, lift_min_v over the low-range reads) on a schedule
+with writes and idle cycles right after reads. On the control block before the fix (commit
+27b5561 with the new bench, `signoff sim signoff/sram16x16.toml setup --corner fs --at
+vdd=1.40 --at low_range=1 --at tsu=2.4n`, and the same at ss) it gave:
+
+| Corner | tsu | Write lift | Rest lift | Least read lift | Bits wrong |
+|--------|-----|------------|-----------|-----------------|------------|
+| ss | 2.4 ns | 0.1915 V | 0.2112 V | -0.0082 V | 0 |
+| fs | 2.4 ns | 0.1982 V | 0.2209 V | -0.0109 V | 0 |
+| ss | 4.5 ns | 1.08 mV | 1.15 mV | 0.1834 V | 0 |
+| fs | 4.5 ns | 1.33 mV | 1.43 mV | 0.1933 V | 0 |
+
+No bit was lost, so the old bench, which counted bits only, passed. BOOST_ACT now also takes
+the latched READ (a fourth series device in its NAND), so a missed BOOST can no longer lift
+a write or an idle cycle: at 2.4 ns the write and rest lifts fall to about 1 mV, and the reads
+after a write or an idle cycle run without lift. The low-range setup of RST_N, CEN and WEN is
+therefore stated from the path into the control latches with BOOST included. A bisection of
+the setup bench passed from 3.95 ns at ss and 3.80 ns at fs (1.40 V, low range), where only
+the least read lift decided, and 4.5 ns is stated. The flow's longest routed path from CEN to
+BOOST is 2.249 ns at ss_n40C_1v40 (`python3 flow/run.py`), so the bench's model delay of
+3.476 ns sets the figure. At 4.5 ns every row passed at every corner, and the rows hold ss and
+fs at 4.5 ns, and the interlock alone at fs at 2.4 ns. Each setup run takes about 240 s of CPU.
+
+## 24. Replica count cells pulled RBL up in the low range
+
+Cells 3 and 4 of the replica column held q at VDDA in the low range while their pass gates
+were on RWL, so they sourced current into RBL against cells 1 and 2 for the whole wordline
+time. RBL floored at 0.10 to 0.17 V and the replica column drew 69 to 118 uA from the boosted
+rail during a read (replica bench, nominal, 1.40 V, low range). Cells 3 and 4 now keep their
+storage node low in both ranges and sit on RWLC, a copy of the RWL decoder row whose spare
+input takes the latched range. The replica column is typed out by cells/gen_replica_column.py,
+whose two counts the layout script reads too. After the change (`signoff sim
+signoff/replica_column.toml replica --samples 0 --corner tt,ss,ff,sf,fs --at vdd=1.40 --at
+low_range=1`) RBL reaches ground at every corner (-0.3 to 0.01 mV), the mean rail current
+into the replica column while RWL is high is 0.31 to 0.49 uA, and RWL to SE fell from 0.728
+to 0.643 ns at ss. The low-range march at tt, 1.40 V read 0 bits wrong with 0.2245 V of least
+lift (0.2031 V before) and 5.504 pJ (5.717 pJ before), on the four-element march with the
+co-simulated sequencer only. `signoff run signoff/replica_column.toml` ends SIGNOFF PASS, and
+the replica delay spread is 15.0 ps against 21.9 ps before.
+
+RWLC as a full row of 32 gates added a data row's wordline charge to every normal-range read,
+about 0.15 pJ at 1.80 V. Scaled to half (a 2.5/1.0 um driver on 16 gates and 6.5 fF), RWL to
+SE moved by 4 ps at ss and ff, 1.40 V (0.647 and 0.404 ns, `signoff sim
+signoff/replica_column.toml replica --samples 0 --corner tt,ss,ff,sf,fs --at vdd=1.40 --at
+low_range=1`). Both rows are now scaled to a quarter (section 25). The rows rbl_floor (at most
+20 mV) and replica_rail_current (at most 5 uA) of the replica configuration hold the fix.
+
+## 25. Read energy with the sequencer
+
+The read energy left out the sequencer, which is co-simulated and draws nothing. Its routed
+netlist from the flow is now typed out as the kit's standard cells by flow/sequencer_netlist.py
+(cells/hier/sequencer_cells.sp, 23 cells and 196 transistors; `make sequencer-cells-check`
+reruns the flow, which gave a byte-identical netlist in five runs, and fails on any
+difference). The march and energy benches run it beside the co-simulation, fed by the same
+pins and supplied from the macro's VDD, with each output loaded by a copy of its control
+latch. At tt, 1.80 V on the four-element march it added 0.182 pJ to the read energy (5.945 to
+6.127 pJ) and 17% to the CPU of a march (664 to 778 s, two runs side by side); the energy
+bench gives it 0.135 pJ. The kit's cells carry no junction areas and the routed wires are not
+in it, so the figure is low. With it, and with the RWLC row of section 24 at full size, the
+march gave 6.154 pJ, over the locked read_energy row of 6 pJ. The replica rows RWL and RWLC
+were then scaled to a quarter of a data row (8 gates, a 1.25/0.5 um driver, 3.25 fF of wire)
+and the dummy row DWL to half (16 gates, 2.5/1.0 um, 6.5 fF), driver and load together so
+that each keeps a data row's edge. The march gave 5.974 pJ at tt, 1.80 V, access 1.026 ns,
+0 bits wrong, in 639 s of CPU (`signoff sim signoff/sram16x16.toml march --corner tt --at
+vdd=1.80 --at low_range=0`). With DWL at half, the cycles bench at fs, 1.98 V read 0 bits
+wrong with PCHG_N 55 ps ahead of the wordline and the bitlines at 2.0817 V, and the holdtime
+bench at ff, 1.98 V, tin 0.1 ns read 0 bits wrong. The replica configuration passes DRC,
+LVS, extraction and its rows with the quarter rows.
+
+Two ways of ending the data wordlines earlier were tried at tt, 1.80 V on the march, neither
+kept:
+
+| Change | Wordline pulse | Least bitline | Read energy | Split at SE |
+|--------|----------------|---------------|-------------|-------------|
+| before | 510 ps | -0.03 V | 5.945 pJ (four elements) | |
+| RBL detector in the control block ends WLEN_N for the data rows, RWL on its own enable until done | 510 ps | -0.03 V | 6.074 pJ (four elements) | 1,605 mV |
+| the same detector pulls each data row's NOR output low through a 0.84 um kill device | 310 ps | 0.12 V | 6.174 pJ (three elements) | 1,597 mV |
+
+At tt, 1.80 V a 16-cell bitline falls from 1.80 V to 0.12 V within 310 ps of the wordline, so
+a wordline that ends 200 ps sooner still swings it almost fully, and the added gates cost more
+than they save. The read energy stays open in signoff/pending with its figure.
+
+## 26. Sense enable at a partial swing
+
+SE fires 0.4 to 0.7 ns after the wordline, when the bitline split has reached the supply at
+every corner. The budget of the architecture (doc/architecture.md, section 3) asks for SE 180
+to 258 ps after the wordline at ss, 1.40 V, low range, and before 163 ps at ff. The march now
+prints the largest split of column 0 at SE (split_at_se_mv, split_at_se_fraction), and the
+rows partial_swing_low and partial_swing_normal hold it to half the supply. Three attempts
+were made on the replica bench at 1.40 V, low range (schematic replica column with K cells
+on RWL and 10 fF of RBL wire, otherwise the bench as committed):
+
+| Attempt | SE after the wordline, ss | Split at SE, ss | SE after the wordline, ff | Split at SE, ff |
+|---------|---------------------------|-----------------|---------------------------|-----------------|
+| 2 cells, as drawn | 601 ps | 1,446 mV | 374 ps | 1,446 mV |
+| 4, 8 and 16 cells | 520, 469, 435 ps | 1,416, 1,371, 1,320 mV | 325, 293, 271 ps | 1,413, 1,363, 1,308 mV |
+| 16 cells, detector 4.0/0.84 um, NAND 8 um, SE driver 16 um | 308 ps | 917 mV | 185 ps | 865 mV |
+
+The third attempt, with every replica cell on RBL, still fires SE past half the supply at
+both corners, because three gates into the 130 fF of SE take about 250 ps at ss. With the
+wordline ending before SE (section 25) the split at SE stays at 1.6 V at tt, 1.80 V. The rows
+stay open with their figures. A slower bitline (a read wordline below VDD, or a weaker pass
+gate) is the remaining lever, and it moves the cell's mismatch and write rows.
