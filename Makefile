@@ -88,7 +88,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' runs are short and take one core each, so they run
-# beside the macro's run and their logs print once it is done.
+# beside the macro's run and their logs print once it is done. The macro
+# runs seven benches at once: a march with the sequencer's cells holds about
+# 2.45 GB, and eight of them beside the blocks come close to 23 GB.
 check: rtl layout generated-check sequencer-cells-check test
 	mkdir -p build/check
 	status=0; \
@@ -97,7 +99,7 @@ check: rtl layout generated-check sequencer-cells-check test
 	  ( $(SIGNOFF) run $$config -j 1 > build/check/$$name.log 2>&1; \
 	    echo $$? > build/check/$$name.status ) & \
 	done; \
-	$(SIGNOFF) run $(MACRO_CONFIG) || status=1; \
+	$(SIGNOFF) run $(MACRO_CONFIG) -j 7 || status=1; \
 	wait; \
 	for config in $(BLOCK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
