@@ -39,5 +39,5 @@ if __name__ == "__main__":
     target = ROOT / "doc/plots"
     picture(source / "bitcell.gds", target / "layout_bitcell.png", 500)
     # the lower end of the column: precharge, RWLC and RWL loads and the four discharging cells
-    picture(source / "replica_column.gds", target / "layout_replica_column.png", 260, (-0.3, -15.0, 5.3, 18.2))
+    picture(source / "replica_column.gds", target / "layout_replica_column.png", 260, (-0.3, -9.2, 5.3, 24.0))
     picture(source / "se_driver.gds", target / "layout_se_driver.png", 700)
