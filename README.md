@@ -41,30 +41,33 @@ corner.
 ## Results
 
 The table below gives the worst figure of each row of the specification in the CI run of
-commit 9a02dfb (`.ci/run` on a clean clone with an empty HOME), whose values stand in
+commit abc4cbd (`.ci/run` on a clean clone with an empty HOME), whose values stand in
 build/signoff/sram16x16/spec/values.csv. "Macro" figures are transistor runs of the whole
 macro, with the replica column, se_driver, sense_amp and precharge simulated from their
 extracted layouts and the other blocks as schematics with junction areas and estimated wire
-loads. "Model" figures come from the bit-fail model, and "flow" figures from OpenSTA on the
-routed sequencer. The macro ends SIGNOFF OPEN, with the bitline overshoot and the read energy
-margin open (signoff/pending), and the four drawn blocks end SIGNOFF PASS.
+loads. The read energy includes the routed sequencer, run on the kit's cells beside its
+co-simulation. "Model" figures come from the bit-fail model, and "flow" figures from OpenSTA
+on the routed sequencer. The macro ends SIGNOFF OPEN, with the bitline overshoot, the read
+energy margin and the partial-swing rows open (signoff/pending), and the four drawn blocks
+end SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source |
 |-----|-------|-------|-------|--------|
 | function_typical, march_normal, march_low | 0 bits | 0 | every corner, 1.40 to 1.98 V | macro |
-| access_normal | at most 6 ns | 1.648 ns | ss, 1.62 V | macro |
-| access_low (stretch 10 ns) | at most 15 ns | 4.887 ns | ss, 1.40 V | macro |
-| split_mismatch, 50 samples | at least 50 mV | 1412.3 mV | ss, 1.40 V, sample 30 | macro |
-| read_energy | at most 6 pJ | 5.947 pJ | tt, 1.80 V | macro |
-| boost_rail | at most 1.98 V | 1.882 V | ff, 1.60 V | macro |
-| fail_probability | at most 1e-6 | 4.3e-170, a Gaussian tail 27.8 sigma out | sf, 1.40 V | model |
-| model_split_agreement | at most 15% | 3.62% | sf, 1.40 V | model against macro |
+| access_normal | at most 6 ns | 1.630 ns | ss, 1.62 V | macro |
+| access_low (stretch 10 ns) | at most 15 ns | 4.778 ns | ss, 1.40 V | macro |
+| split_mismatch, 50 samples | at least 50 mV | 1209.5 mV | ss, 1.40 V, sample 3 | macro |
+| read_energy | at most 6 pJ | 5.974 pJ | tt, 1.80 V | macro |
+| boost_rail | at most 1.98 V | 1.884 V | ff, 1.60 V | macro |
+| fail_probability | at most 1e-6 | 4.6e-170, a Gaussian tail 27.8 sigma out | sf, 1.40 V | model |
+| model_split_agreement | at most 15% | 6.77% | fs, 1.40 V | model against macro |
 | vmin_stretch | at most 1.30 V | below 1.10 V | every corner | model |
-| fail_probability_end_of_life | none | 3.9e-167, 27.5 sigma out | sf, 1.40 V | model |
+| fail_probability_end_of_life | none | 4.2e-167, 27.5 sigma out | sf, 1.40 V | model |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.457 ns, 0.325 ns | ss_n40C_1v40, ff_n40C_1v95 | flow |
-| bitline_max (project row, open) | at most 1.98 V | 2.081 V | fs, 1.98 V | macro |
-| read_energy_margin (project row, open) | at most 5.4 pJ | 5.947 pJ | tt, 1.80 V | macro |
+| bitline_max (project row, open) | at most 1.98 V | 2.082 V | fs, 1.98 V | macro |
+| read_energy_margin (project row, open) | at most 5.4 pJ | 5.974 pJ | tt, 1.80 V | macro |
+| partial_swing_low, partial_swing_normal (project rows, open) | at most 0.5 of VDD | 1.025 and 0.969 | ff, 1.40 V and 1.62 V | macro |
 
 The bit-fail probabilities are extrapolations. Each is the tail of Gaussians fitted to 50
 mismatch samples of the sense-amplifier offset, the read noise margin and the cell read
@@ -92,15 +95,16 @@ What the two cost on this machine (eight cores, 23 GB) is listed below.
 | Command | Wall time | CPU | Memory |
 |---------|-----------|-----|--------|
 | make | 583 s on a fresh clone of commit 817d60c, set by its longest march (tt, 1.40 V) | 2,580 s, 5 marches at once | about 11.5 GB, 2.3 GB a march |
-| make check | 2,501 s (41.7 minutes) in the CI run above | 19,235 s | up to about 20 GB, eight whole-macro runs at once |
+| make check | 3,266 s (54.4 minutes) in the CI run above | 22,274 s | up to about 20 GB, seven whole-macro runs at once |
 
 `make` ends with the figures of the five marches and exits with status 2 while the project
-row read_energy_margin is open, because `signoff sim` judges every row at the corner and does
-not read signoff/pending. CI aims at 30 minutes of wall time and 12,000 s of CPU, so that it still lands on a machine
-with two cores, and the last run missed both (ci_budget in signoff/pending, design notes,
-section 19). A whole-macro ngspice run holds about 2.3 GB, so no more than eight may run at
-once. A run that the kernel kills for memory ends with exit -9. The 21 march runs take 62%
-of the CPU of `make check`.
+rows read_energy_margin and partial_swing are open, because `signoff sim` judges every row at
+the corner and does not read signoff/pending. CI aims at 30 minutes of wall time and 12,000 s
+of CPU, so that it still lands on a machine with two cores, and the last run missed both
+(ci_budget in signoff/pending, design notes, sections 19 and 27). A whole-macro ngspice run
+holds about 2.3 GB, and a march with the sequencer's cells 2.45 GB, so `make check` runs no
+more than seven at once. A run that the kernel kills for memory ends with exit -9. The 21
+march runs take 67% of the CPU of `make check` (15,002 s).
 
 Other targets: `make split` and `make march CORNER=ss` run one bench at one corner, `make
 model CORNER=ss` runs the bit-fail model at one corner, `make sequencer` runs the sequencer's

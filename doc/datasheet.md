@@ -91,7 +91,7 @@ Cells power up in unknown states, so every bench writes before it reads.
 
 ## 4. Characteristics
 
-The characteristics below come from the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`), unless the row names another source. The macro
+The characteristics below come from the CI run of commit abc4cbd (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`), unless the row names another source. The macro
 benches simulate transistors throughout, with the replica column, se_driver, sense_amp and
 precharge from their extracted layouts and the other blocks as schematics with junction areas
 and estimated wire loads (source "macro"). The block benches of the bitcell and the boost
@@ -103,46 +103,51 @@ end of this section and the supply points given.
 | Parameter | Condition | Limit | Value | Unit | Source |
 |-----------|-----------|-------|-------|------|--------|
 | Bit errors, checkerboard, inverse and unique words | all corners, 1.40 to 1.98 V | 0 | 0 | bits | macro |
-| Read access, normal range | 1.62 and 1.98 V | at most 6 | 1.648 (ss, 1.62 V) | ns | macro |
-| Read access, low range | 1.40 and 1.60 V | at most 15 (stretch 10) | 4.887 (ss, 1.40 V) | ns | macro |
-| Bitline split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 50 | 1412.3 (sample 30) | mV | macro |
-| Sense-node split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 90 | 331.0 (sample 8) | mV | macro |
-| Read energy per word | tt, 1.80 V, 27 C | at most 6 | 5.947 | pJ | macro |
-| Read energy per word, 10% margin (project row, open) | tt, 1.80 V, 27 C | at most 5.4 | 5.947, open | pJ | macro |
-| Highest boosted rail | ff, 1.60 V, -40 C | at most 1.98 | 1.882 | V | macro |
-| Bit-fail probability, fresh devices | 1.40 V, low range, all corners | at most 1e-6 | 4.3e-170 (sf), 27.8 sigma, extrapolated from 50 samples | | model |
-| Model split against the transistors | 1.40 V, low range, all corners | at most 15 | 3.62 (sf) | % | model |
+| Read access, normal range | 1.62 and 1.98 V | at most 6 | 1.630 (ss, 1.62 V) | ns | macro |
+| Read access, low range | 1.40 and 1.60 V | at most 15 (stretch 10) | 4.778 (ss, 1.40 V) | ns | macro |
+| Bitline split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 50 | 1209.5 (sample 3) | mV | macro |
+| Sense-node split at sense enable, 50 mismatch samples | ss, 1.40 V, -40 C | at least 90 | 278.5 (sample 3) | mV | macro |
+| Read energy per word, sequencer included | tt, 1.80 V, 27 C | at most 6 | 5.974 | pJ | macro |
+| Read energy per word, 10% margin (project row, open) | tt, 1.80 V, 27 C | at most 5.4 | 5.974, open | pJ | macro |
+| Highest boosted rail | ff, 1.60 V, -40 C | at most 1.98 | 1.884 | V | macro |
+| Bit-fail probability, fresh devices | 1.40 V, low range, all corners | at most 1e-6 | 4.6e-170 (sf), 27.8 sigma, extrapolated from 50 samples | | model |
+| Model split against the transistors | 1.40 V, low range, all corners | at most 15 | 6.77 (fs) | % | model |
 | Supply at a bit-fail probability of 1e-6 (stretch) | all corners | at most 1.30 | below 1.10 | V | model |
-| Bit-fail probability after a 30 mV pull-up shift | 1.40 V, low range, all corners | none | 3.9e-167 (sf), 27.5 sigma, extrapolated from 50 samples | | model |
-| Least lift during a read | low range, all corners | at least 0.15 | 0.185 (ss, 1.40 V) | V | macro |
+| Bit-fail probability after a 30 mV pull-up shift | 1.40 V, low range, all corners | none | 4.2e-167 (sf), 27.5 sigma, extrapolated from 50 samples | | model |
+| Least lift during a read | low range, all corners | at least 0.15 | 0.208 (ss, 1.40 V) | V | macro |
 | Highest lift during a write | low range, all corners | at most 0.02 | 0.0030 (ff, 1.60 V) | V | macro |
+| Bit errors and lifts with inputs 4.5 ns before the edge | ss and fs, 1.40 V, low range | 0, write and rest at most 0.02, read at least 0.15 | 0, 0.0012, 0.0012, 0.207 (ss) | bits, V | macro |
+| Write and rest lift with inputs 2.4 ns before the edge, BOOST missing its latch | fs, 1.40 V, low range | at most 0.02 | 0.0012 and 0.0012 | V | macro |
+| Bitline split at sense enable, nominal, as a fraction of VDD (project rows, open) | all corners, both ranges | at most 0.5 | 1.025 (ff, 1.40 V) and 0.969 (ff, 1.62 V), open | | macro |
 | Lift 10 ns after the read wordline falls, 500 ns clock high | 1.40 V, all corners | at most 0.02 | 0.0001 | V | macro |
 | Q bits lost in a 500 ns write after a read | 1.40 and 1.98 V, all corners | 0 | 0 | bits | macro |
 | Bit errors, inputs changing 0.1 ns after the edge | 1.98 V, all corners | 0 | 0 | bits | macro |
-| Bit errors and highest rail over RANGE changes at idle edges | 1.60 V, all corners | 0, at most 1.98 | 0, 1.881 (ff) | bits, V | macro |
-| Highest bitline, against the 1.98 V device limit | fs, 1.98 V, -40 C | at most 1.98 | 2.081, open | V | macro |
+| Bit errors and highest rail over RANGE changes at idle edges | 1.60 V, all corners | 0, at most 1.98 | 0, 1.883 (ff) | bits, V | macro |
+| Highest bitline, against the 1.98 V device limit | fs, 1.98 V, -40 C | at most 1.98 | 2.082, open | V | macro |
 | Cell read current, BL at VDD, least lift | 1.40 V, low range, all corners | at least 40 | 109.3 (ss) | uA | schematic |
 | Read noise margin, mean less 3 sigma, 50 samples | sf, 1.62 V and 1.40 V (low range), 125 C | at least 0 | 254.2 and 292.6 | mV | schematic |
 | Write margin, mean less 3 sigma, 50 samples | fs, 1.40 V, -40 C | at least 0 | 249.2 | mV | schematic |
 | Least lift and highest rail of the boost block | ss, 1.40 V and ff, 1.60 V | at least 0.15, at most 1.98 | 0.204, 1.880 | V | schematic |
-| Replica delay spread, 50 samples, one sigma | ss, 1.40 V, low range | at most 0.14 | 0.022 | ns | extracted |
-| RBL to SE, low range and normal range | ss, 1.40 V and 1.62 V | at most 0.8 and 0.6 | 0.511 and 0.257 | ns | extracted |
+| Replica delay spread, 50 samples, one sigma | ss, 1.40 V, low range | at most 0.13 | 0.018 | ns | extracted |
+| Least RBL and replica rail current while RWL is high | 1.40 V, low range, all corners | at most 20 and 5 | 0.011 (sf) and 0.49 (fs) | mV, uA | extracted |
+| RBL to SE, low range and normal range | ss, 1.40 V and 1.62 V | at most 0.8 and 0.6 | 0.418 and 0.257 | ns | extracted |
 | SE rise time into about 90 fF | ss, 1.40 V | at most 0.8 | 0.412 | ns | extracted |
 | Sense-amplifier offset, 50 samples, one sigma | ss, 1.40 V | at most 15 | 11.9 | mV | extracted |
 | Sense-amplifier resolve time, 1.62 V and 1.40 V | all corners | at most 0.3 and 0.5 | 0.129 and 0.181 (fs) | ns | extracted |
 | Precharge recovery after a full-swing write | 1.40 V, all corners | at most 1.0 | 0.940 (ss) | ns | extracted |
 
-The read access over all normal-range points runs from 0.740 ns (ff, 1.98 V) to 1.648 ns
-(ss, 1.62 V), and over the low-range points from 2.134 (ff, 1.60 V) to 4.887 (ss, 1.40 V).
+The read access over all normal-range points runs from 0.730 ns (ff, 1.98 V) to 1.630 ns
+(ss, 1.62 V), and over the low-range points from 2.097 (ff, 1.60 V) to 4.778 (ss, 1.40 V).
 The bit-fail probabilities are extrapolations. Each is the tail of Gaussians fitted to 50
 mismatch samples, taken 27.8 sigma out at sf and further at the other corners (section 7),
 so they show wide margins and not a measured failure rate. The
 split is close to the full supply at every sample, because a bitline of 16 cells (about
-28 fF) discharges within about 0.5 ns of the wordline while the replica and sense-enable
-chain take longer. The highest bitline misses its row by 0.1 V, because PCHG_N couples
+28 fF) discharges within about 0.3 ns of the wordline while the replica and sense-enable
+chain take longer. The nominal split at SE of column 0 is listed for every point in section
+6.1, and the rows that hold it to half the supply stay open (design notes, section 26). The highest bitline misses its row by 0.1 V, because PCHG_N couples
 the PMOS-precharged bitlines above VDD as the precharge turns off. Three mends were tried
 (design notes, section 9), and the row stays open in signoff/pending with its best figure.
-RANGE = 1 at 1.98 V, outside the operating conditions, lifts VDDA to 2.328 V at ff, -40 C.
+RANGE = 1 at 1.98 V, outside the operating conditions, lifts VDDA to 2.329 V at ff, -40 C.
 
 The corners are listed below.
 
@@ -284,16 +289,18 @@ search at ss. Runs with bit errors are marked with a cross.
 ## 6. Read energy
 
 Read energy is the charge drawn from VDD over one read cycle, including the precharge that
-follows the read, times VDD. The march gives it at every corner and supply point, as listed
-below from the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`).
+follows the read, times VDD. It includes the routed sequencer, which the march runs on the
+kit's cells beside its co-simulation. The march gives it at every corner and supply point, as
+listed below from the CI run of commit abc4cbd (`.ci/run` on a clean clone, `signoff run
+signoff/sram16x16.toml`).
 
 | Corner | 1.40 V, low | 1.60 V, low | 1.62 V | 1.80 V | 1.98 V |
 |--------|------|------|------|------|------|
-| tt | 5.71 | 7.53 | 4.77 | 5.95 | 7.26 |
-| ss | 5.44 | 7.19 | 4.66 |  | 7.11 |
-| ff | 5.74 | 7.61 | 4.61 |  | 7.06 |
-| sf | 5.80 | 7.66 | 4.86 |  | 7.43 |
-| fs | 5.69 | 7.54 | 4.75 |  | 7.24 |
+| tt | 5.48 | 7.26 | 4.79 | 5.97 | 7.30 |
+| ss | 5.21 | 6.92 | 4.68 |  | 7.16 |
+| ff | 5.50 | 7.29 | 4.63 |  | 7.08 |
+| sf | 5.59 | 7.40 | 4.87 |  | 7.47 |
+| fs | 5.47 | 7.24 | 4.78 |  | 7.27 |
 
 The figures are in pJ per read.
 
@@ -302,24 +309,29 @@ pair and every Q bit flips at each read, and its macro is a copy of the netlist,
 characterise/branch_macro.py at run time, that feeds each top-level block from VDD through its
 own 0 V source. The split at the typical corner is listed below, in pJ per read, from
 `signoff sim characterise/timing.toml energy --corner tt --at vdd=1.80 --at low_range=0` and
-the same at 1.40 V in the low range, run on commit 17b0c97, whose circuits are those of the
-CI run above. The figures equal those of the earlier characterisation run to the last digit.
+the same at 1.40 V in the low range, run on commit 8796e5f, whose circuits are those of the
+CI run above.
 
 | Block | Contents | tt, 1.80 V, normal range | tt, 1.40 V, low range |
 |-------|----------|--------------------------|-----------------------|
-| array | precharge, write drivers, sense amplifiers, output latches and Q loads of 16 columns | 2.985 | 1.781 |
-| control | clock buffer, mode latches, WLEN, precharge control, BOOST_ACT | 1.461 | 0.947 |
-| row_decoder | address latches, predecoders, wordline, RWL and dummy-row drivers | 0.859 | 0.497 |
-| se_driver | RBL detector, SE and SEB drivers | 0.579 | 0.333 |
-| boost | header, plate driver and lift capacitors, and through the header the array rail VDDA with every cell and replica cell | 0.001 | 2.095 |
-| total | | 5.884 | 5.653 |
+| array | precharge, write drivers, sense amplifiers, output latches and Q loads of 16 columns | 2.984 | 1.783 |
+| control | clock buffer, mode latches, WLEN, precharge control, BOOST_ACT | 1.475 | 0.959 |
+| row_decoder | address latches, predecoders, wordline, RWL, RWLC and dummy-row drivers | 0.693 | 0.352 |
+| se_driver | RBL detector, SE and SEB drivers | 0.582 | 0.336 |
+| boost | header, plate driver and lift capacitors, and through the header the array rail VDDA with every cell and replica cell | 0.000 | 1.899 |
+| sequencer | the routed sequencer on the kit's cells | 0.135 | 0.081 |
+| total | | 5.870 | 5.409 |
 
 The blocks add up to the energy drawn from the supply source within 0.001 pJ. In the
-low range the boost takes 37% of the read energy, because the plate driver charges the
+low range the boost takes 35% of the read energy, because the plate driver charges the
 four lift units to VDD at every read and the header then restores the charge that the
-lifted rail gave to the cells and the replica cells. The other blocks draw roughly in
-proportion to the square of the supply. The total differs from the march figure (section 4),
-which averages over the reads of the march, where fewer Q bits change in the unique-word pass.
+lifted rail gave to the cells. The other blocks draw roughly in proportion to the square of
+the supply. The total differs from the march figure (section 4), which averages over the
+reads of the march, where fewer Q bits change in the unique-word pass. Against the split
+before the replica rows were scaled and the sequencer was added (commit 17b0c97: 5.884 and
+5.653 pJ), the row decoder draws 0.17 pJ less at 1.80 V and the boost 0.20 pJ less at 1.40 V,
+where the replica column no longer drains the lifted rail (design notes, sections 24 and 25).
+The bar chart below is from the earlier characterisation run and has no sequencer bar.
 
 The co-simulated sequencer draws nothing from VDD, so the march and the energy bench run a
 copy of its routed netlist on the kit's standard cells beside it (cells/hier/sequencer_cells.sp,
@@ -332,6 +344,23 @@ tt_025C_1v80 and 100 MHz with every input toggling once in ten cycles, or about 
 cycle (flow bench, section 10).
 
 ![Read energy by block](plots/read_energy_split.png)
+
+### 6.1 Bitline split at sense enable
+
+The split of column 0's bitlines when SE crosses half the supply, the largest over the reads
+of the march, is listed below in mV from the same CI run, with its fraction of VDD in
+brackets. The high bitline sits above VDD after the precharge turns off, so the split can
+exceed the supply. The read senses at full swing at every point (section 3 of
+doc/architecture.md), and the rows partial_swing_low and partial_swing_normal, which hold the
+fraction to 0.5, stay open.
+
+| Corner | 1.40 V, low | 1.60 V, low | 1.62 V | 1.80 V | 1.98 V |
+|--------|------|------|------|------|------|
+| tt | 1370 (0.98) | 1523 (0.95) | 1362 (0.84) | 1481 (0.82) | 1594 (0.81) |
+| ss | 1433 (1.02) | 1618 (1.01) | 1538 (0.95) |  | 1743 (0.88) |
+| ff | 1434 (1.02) | 1621 (1.01) | 1570 (0.97) |  | 1861 (0.94) |
+| sf | 1339 (0.96) | 1503 (0.94) | 1344 (0.83) |  | 1574 (0.79) |
+| fs | 1348 (0.96) | 1502 (0.94) | 1298 (0.80) |  | 1551 (0.78) |
 
 ## 7. Bit-fail model
 
@@ -368,25 +397,25 @@ P_rnm with the pull-up threshold 30 mV higher. The sweep repeats every block run
 1.20 and 1.10 V in the low range with the same mismatch draws, and vmin is where log10 P
 crosses -6.
 
-The figures at each corner are listed below, from the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). The transistor split is the mean
+The figures at each corner are listed below, from the CI run of commit abc4cbd (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). The transistor split is the mean
 of the 16 columns of the model's own whole-macro run.
 
 | Corner | Rail | T | I at VDD | C | Split, model | Split, transistors | Error | S | Offset | Read noise margin | P | P, end of life | Sigma of P | Sigma of P, end of life |
 |--------|------|---|----------|---|--------------|--------------------|-------|---|--------|-------------------|---|----------------|------------|-------------------------|
-| tt | 1.621 | 0.556 | 123.0 | 28.4 | 1453.5 | 1409.7 | 3.10 | 514.9 | 1.0, 12.0 | 439.9, 13.2 | 1.80e-244 | 6.98e-242 | 33.37 | 33.19 |
-| ss | 1.603 | 0.820 | 110.6 | 28.1 | 1457.1 | 1437.7 | 1.35 | 423.0 | 0.7, 11.9 | 455.5, 13.5 | 9.02e-251 | 6.55e-248 | 33.80 | 33.61 |
-| ff | 1.636 | 0.502 | 172.4 | 26.9 | 1462.4 | 1435.4 | 1.88 | 510.2 | 1.2, 12.0 | 444.8, 12.7 | 3.54e-268 | 1.92e-266 | 34.97 | 34.85 |
-| sf | 1.628 | 0.505 | 128.4 | 27.5 | 1446.6 | 1396.1 | 3.62 | 502.2 | 1.8, 11.8 | 361.6, 13.0 | 4.28e-170 | 3.90e-167 | 27.78 | 27.53 |
-| fs | 1.614 | 0.582 | 112.0 | 29.5 | 1447.6 | 1400.6 | 3.36 | 539.9 | 0.7, 12.1 | 495.4, 14.0 | 1.43e-275 | 4.30e-273 | 35.45 | 35.29 |
+| tt | 1.621 | 0.461 | 122.9 | 28.4 | 1420.8 | 1354.7 | 4.88 | 454.2 | 1.0, 12.0 | 439.8, 13.2 | 2.33e-244 | 9.33e-242 | 33.36 | 33.18 |
+| ss | 1.604 | 0.675 | 110.6 | 28.1 | 1454.4 | 1431.5 | 1.60 | 386.9 | 0.7, 11.8 | 455.5, 13.5 | 4.08e-233 | 4.08e-233 | 32.58 | 32.58 |
+| ff | 1.624 | 0.422 | 172.1 | 26.9 | 1458.7 | 1430.6 | 1.96 | 464.2 | 1.2, 12.0 | 439.0, 12.8 | 3.97e-259 | 6.49e-257 | 34.37 | 34.22 |
+| sf | 1.628 | 0.414 | 128.4 | 27.6 | 1397.4 | 1324.1 | 5.54 | 438.2 | 1.8, 11.8 | 361.6, 13.0 | 4.61e-170 | 4.20e-167 | 27.77 | 27.53 |
+| fs | 1.602 | 0.497 | 111.7 | 29.5 | 1412.7 | 1323.1 | 6.77 | 495.1 | 0.7, 12.1 | 488.9, 14.0 | 1.43e-232 | 1.43e-232 | 32.54 | 32.54 |
 
 The units are V, ns, uA, fF, mV, mV, %, mV, mV (mean and sigma) and mV (mean and sigma). The
 sigma of P is the distance x at which the upper tail Q(x) of a unit Gaussian equals P (the
 model's fail_sigma and fail_sigma_eol). Every P is the tail of Gaussians fitted to 50
-samples, evaluated 27.5 to 35.5 sigma out, far beyond any sample, so it is an extrapolation
+samples, evaluated 27.5 to 34.4 sigma out, far beyond any sample, so it is an extrapolation
 that shows how wide the margins are, not a failure rate that a run could confirm. The
-bitline starts 57 to 71 mV above VDD after the precharge turns off (design notes, section 9),
+bitline starts 58 to 71 mV above VDD after the precharge turns off (design notes, section 9),
 and the integration starts there. The split is nearly the whole supply at every corner, so
-the sense-node split S lies 35 to 45 offset sigmas from the offset, and the read noise margin
+the sense-node split S lies 32 to 41 offset sigmas from the offset, and the read noise margin
 on the boosted rail lies 28 to 35 of its sigmas from zero. The probability is far below the
 1e-6 row at every corner, and is least far at sf, where the read noise margin is smallest.
 
@@ -428,24 +457,24 @@ write never starts (design notes, section 21). Operation below 1.40 V is not spe
 
 ## 8. Curves
 
-The curves below are drawn by doc/plots/make_plots.py from the raw files of the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). The first
+The curves below are drawn by doc/plots/make_plots.py from the raw files of the CI run of commit abc4cbd (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`). The first
 shows the read of word 1 at tt, 1.80 V in the normal range, with BL0 and BLB0 of column 0,
 RBL, SE, the wordline and Q0. The wordline rises 0.35 ns after the clock, RBL crosses half
-supply at 0.43 ns and SE at 0.62 ns, when BLB0 has already fallen to 0.26 V while BL0 stays
-at 1.86 V. That swing of about 1.6 V at SE, where a few hundred millivolts would do, is why the
-read energy has little margin (design notes, section 20). The wordline falls at 1.02 ns and
-Q0 rises at 0.97 ns.
+supply at 0.40 ns and SE at 0.59 ns, when BLB0 has already fallen to 0.40 V while BL0 stays
+at 1.87 V. That swing of about 1.5 V at SE, where a few hundred millivolts would do, is why the
+read energy has little margin (design notes, sections 25 and 26). The wordline falls at
+1.00 ns and Q0 rises at 0.95 ns.
 
 ![Read, normal range](plots/read_normal.png)
 
 The second shows the same read at tt, 1.40 V in the low range. VDDA rises by up to 0.23 V
-before the wordline, which rises at 2.10 ns. SE fires at 2.67 ns with BLB0 at 0.03 V, Q0
-follows at 3.29 ns, and the wordline falls at 3.36 ns.
+before the wordline, which rises at 2.09 ns. SE fires at 2.56 ns with BLB0 at 0.09 V, Q0
+follows at 3.20 ns, and the wordline falls at 3.27 ns.
 
 ![Boosted read, low range](plots/read_low.png)
 
 The third shows the bitlines of two columns around sense enable at ss, 1.40 V, -40 C, in the
-mismatch sample with the smallest split (sample 30).
+mismatch sample with the smallest split (sample 3).
 
 ![Bitlines at sense enable](plots/split_ss.png)
 
@@ -568,13 +597,13 @@ drawn from VDD over the cycle, times VDD. Lifts are VDDA - VDD while the address
 is above VDD/2.
 
 The hold-time runs are given in section 5.2. The misuse rail comes from `signoff sim
-signoff/sram16x16.toml misuse --corner ff --at vdd=1.98 --at low_range=1` (2.327 V, 0
+signoff/sram16x16.toml misuse --corner ff --at vdd=1.98 --at low_range=1` (2.329 V, 0
 errors) on the design of this datasheet. The crossing runs of every block bench are in
 doc/crossings.md.
 
 Four faults are planted in copies of the project by the sign-off run, and each must turn a
 passing row into a failing one. Each patch says in its first lines that it is a deliberate
-test bug. They are listed below, with the outcome in the CI run of commit 9a02dfb (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`).
+test bug. They are listed below, with the outcome in the CI run of commit abc4cbd (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`).
 
 | Patch | Slip | Row that catches it |
 |-------|------|---------------------|

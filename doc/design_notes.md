@@ -586,3 +586,47 @@ both corners, because three gates into the 130 fF of SE take about 250 ps at ss.
 wordline ending before SE (section 25) the split at SE stays at 1.6 V at tt, 1.80 V. The rows
 stay open with their figures. A slower bitline (a read wordline below VDD, or a weaker pass
 gate) is the remaining lever, and it moves the cell's mismatch and write rows.
+
+## 27. CI cost with the sequencer's cells
+
+The CI run of commit abc4cbd (`.ci/run` on a clean clone with an empty HOME, under
+/usr/bin/time and characterise/cpu_by_run.py) passed in 3,266 s of wall time and 22,274 s of
+CPU, against 2,501 s and 19,235 s for commit 9a02dfb on another machine. Its parts are listed
+below.
+
+| Part | Runs | CPU |
+|------|------|-----|
+| march, normal range | 11 | 7,315 s |
+| march, low range | 10 | 7,687 s |
+| split, 50 mismatch samples | 50 | 3,035 s |
+| model | 5 | 668 s |
+| hold | 10 | 655 s |
+| setup, 4.5 ns at ss and fs and 2.4 ns at fs | 3 | 511 s |
+| range_change | 5 | 438 s |
+| holdtime | 5 | 344 s |
+| replica_column configuration | | 355 s |
+| sense_amp configuration | | 273 s |
+| cycles and misuse | 2 | 298 s |
+| planted model fault | 5 | 211 s |
+| flow in the generated-file check and in the sign-off run, bitcell, boost and the other blocks | | 236 s |
+| other processes and unresolved | | 248 s |
+
+The marches hold 15,002 s, 25% more than the 12,003 s of commit 9a02dfb. About 17% of that is
+the routed sequencer's 196 transistors in every march (section 25), and the rest the machine.
+The macro's sign-off runs seven benches at once instead of eight, because a march with the
+sequencer's cells holds 2.43 GB, so the wall time grew more than the CPU.
+
+The low-range march at tt, 1.40 V was run beside commit 5664843 on this machine (`signoff
+sim signoff/sram16x16.toml march --corner tt --at vdd=1.40 --at low_range=1`, under
+/usr/bin/time, the two started together with a third march beside them):
+
+| Tree | March | CPU | Access | Read energy |
+|------|-------|-----|--------|-------------|
+| commit 5664843 | four elements, reltol 2e-3, 250 ps | 1,096 s | 3.4249 ns | 5.693 pJ |
+| this work, three elements (not kept) | three elements, adopted settings, sequencer's cells | 528 s | 3.4278 ns | 5.656 pJ |
+| this work, four elements, replica rows at half | four elements, adopted settings, sequencer's cells | 808 s | 3.3887 ns | 5.560 pJ |
+
+The three-element march would take half the CPU of commit 5664843 (0.48), and it was tried
+again: at tt, 1.80 V it gave 6.42 pJ with the sequencer and the full RWLC row, over the
+locked 6 pJ row, because every read flips all 16 Q bits. The four-element march is kept until
+the read energy is cut, so the 12,000 s and 30 minute budget stays open (ci_budget).
