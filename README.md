@@ -94,7 +94,7 @@ What the two cost on this machine (eight cores, 23 GB) is listed below.
 
 | Command | Wall time | CPU | Memory |
 |---------|-----------|-----|--------|
-| make | 583 s on a fresh clone of commit 817d60c, set by its longest march (tt, 1.40 V) | 2,580 s, 5 marches at once | about 11.5 GB, 2.3 GB a march |
+| make | 663 s on a fresh clone of commit 8796e5f, set by its longest march (tt, 1.40 V) | 2,967 s, 5 marches at once | about 12.2 GB, 2.43 GB a march |
 | make check | 3,266 s (54.4 minutes) in the CI run above | 22,274 s | up to about 20 GB, seven whole-macro runs at once |
 
 `make` ends with the figures of the five marches and exits with status 2 while the project

@@ -596,6 +596,14 @@ edge never comes counts as an error. Read energy is the mean over all reads of t
 drawn from VDD over the cycle, times VDD. Lifts are VDDA - VDD while the addressed wordline
 is above VDD/2.
 
+RBL is not precharged while the clock is high in a write or an idle cycle, so a long clock
+high lets it leak. The long_high bench holds the clock high for 1 us in a write and in an idle
+cycle and then reads. At sf, 125 C, 1.98 V (`signoff sim characterise/timing.toml long_high
+--corner sf --at vdd=1.98 --at low_range=0`, on commit 4c0ec74) RBL fell to no lower than
+1.928 V, SE rose to no more than 0.051 V outside the reads, no Q bit changed outside a read and
+every read was right, so the bench carries no row. A clock held high for tens of
+microseconds was not run.
+
 The hold-time runs are given in section 5.2. The misuse rail comes from `signoff sim
 signoff/sram16x16.toml misuse --corner ff --at vdd=1.98 --at low_range=1` (2.329 V, 0
 errors) on the design of this datasheet. The crossing runs of every block bench are in
