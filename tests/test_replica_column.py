@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells"))
 
 import gen_replica_column as generator  # noqa: E402
+import gen_row_decoder as decoder  # noqa: E402
 
 
 def devices(text):
@@ -62,3 +63,8 @@ def test_load_gates_follow_the_cell_count():
 
 def test_devices_reads_a_garbled_line_as_nothing():
     assert devices("* comment\nXPDL1 q1\n.ends\n") == []
+
+
+def test_replica_rows_match_the_decoder_scale():
+    # The decoder scales the RWL and RWLC drivers; the column must carry the same share of gates.
+    assert generator.WORDLINE_GATES == round(decoder.WORDLINE_GATES * decoder.REPLICA_SCALE)
