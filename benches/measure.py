@@ -116,6 +116,14 @@ def used_rows(cycles):
     return sorted({cycle.address for cycle in cycles if cycle.kind in ("read", "write")})
 
 
+def first_access(cycles):
+    """Index of the first read or write of a schedule."""
+    for index, cycle in enumerate(cycles):
+        if cycle.kind in ("read", "write"):
+            return index
+    raise MeasureError("the schedule has no access")
+
+
 def cycle_end(waves, index):
     """Next rising edge, or the end of the run after the last cycle."""
     if index + 1 < len(waves.edges):
@@ -316,15 +324,15 @@ def long_high(vectors, cycles=pattern.SCHEDULES["long_high"]):
     counts from the first read on, since it holds no word before."""
     waves = Waveforms(vectors, cycles, ["rbl", "se"] + bit_names("q"))
     errors, _ = read_results(waves)
-    accesses = [index for index, cycle in enumerate(cycles) if cycle.kind in ("read", "write")]
     reads = [index for index, _ in waves.of_kind("read")]
     if not reads:
         raise MeasureError("the schedule has no read")
+    first = first_access(cycles)
 
     se_highest, rbl_lowest = [], []
     changes = 0
     for index, cycle in enumerate(cycles):
-        if cycle.kind == "read" or index < accesses[0]:
+        if cycle.kind == "read" or index < first:
             continue
         start, stop = waves.edges[index], cycle_end(waves, index)
         _, se, rbl = window(waves.time, start, stop, waves["se"], waves["rbl"])
@@ -362,12 +370,10 @@ def rest_lift(waves):
     cycle before the first access is left out, because the rail is still
     settling there from the operating point."""
     lift = waves["vdda"] - waves["vdd"]
-    accesses = [index for index, cycle in enumerate(waves.cycles) if cycle.kind in ("read", "write")]
-    if not accesses:
-        raise MeasureError("the schedule has no access")
+    first = first_access(waves.cycles)
     highest = []
     for index, cycle in enumerate(waves.cycles):
-        if cycle.kind == "idle" and index > accesses[0]:
+        if cycle.kind == "idle" and index > first:
             stop = cycle_end(waves, index)
         elif cycle.kind == "write":
             stop = clock_fall(waves, index)
