@@ -858,3 +858,9 @@ def test_command_figure_that_cannot_be_computed_fails(tmp_path):
 
 def test_command_unknown_bench_fails(tmp_path):
     assert run("sweep", tmp_path / "x.raw").returncode != 0
+
+
+def test_first_access():
+    assert measure.first_access(pattern.SCHEDULES["setup"]) == 3
+    with pytest.raises(measure.MeasureError, match="no access"):
+        measure.first_access((pattern.Cycle("reset"), pattern.Cycle("idle")))
